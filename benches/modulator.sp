@@ -1,0 +1,50 @@
+Channel on transistors converting a DC input current
+.include ../circuits/channel.spice
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+
+.param full_scale_na=3 input_fs=0 vdd=1.2
+.param range_level={full_scale_na > 10 ? vdd : 0}
+
+* SUPPLIES AND REFERENCES
+vsupply vdd 0 {vdd}
+vcm_source vcm_source 0 0.45
+rcm vcm_source vcm 100
+vlow_source low_source 0 0.15
+rlow low_source vdac_lo 100
+vhigh_source high_source 0 0.75
+rhigh_ref high_source vdac_hi 100
+vrange_source range_source 0 {range_level}
+rrange range_source range 1k
+
+* CLOCK AND RESET
+vclock clock_source 0 pulse(0 {vdd} 0.5u 1n 1n 499n 1u)
+rclock clock_source clk 50
+vreset reset_source 0 pwl(0 0 0.3u 0 0.31u {vdd})
+rreset reset_source rst_n 1k
+
+* SENSOR
+iin 0 iin dc {input_fs * full_scale_na * 1e-9}
+csensor iin 0 10p
+
+xdut vdd 0 iin range clk rst_n vcm vdac_lo vdac_hi dout channel
+
+* PRESET
+* The operating point would leave A2 at a rail, from which vi takes tens of cycles to return.
+* vi is preset to vcm instead, and the count starts 20 cycles later at a rising crossing.
+.ic v(xdut.vi)=0.45
+
+.save v(clk) v(xdut.vi) v(vcm) v(xdut.vp) v(dout)
+.tran 5n 300u 0 5n
+
+.control
+set wr_singlescale
+set wr_vecnames
+run
+let vi = v(xdut.vi)
+let vp = v(xdut.vp)
+let clock = v(clk)
+let reference = v(vcm)
+let bits = v(dout)
+wrdata modulator.dat clock vi reference vp bits
+.endc
+.end

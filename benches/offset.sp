@@ -1,0 +1,30 @@
+Input-referred offset of preamp and integrator, DAC levels at vcm
+.include ../circuits/channel.spice
+
+.param vdd=1.2
+
+* SUPPLIES
+vsupply vdd 0 {vdd}
+vcm_source vcm_source 0 0.45
+rcm vcm_source vcm 100
+rrange range 0 1k
+
+* DAC AT MID-SCALE
+* Both DAC levels sit at vcm, so the converted value is mid-scale and A2's output crosses vcm at the
+* input current that nulls every offset of the chain.
+vdac vdac_source 0 0.45
+rdac vdac_source vd 1k
+
+* SENSOR
+iin 0 iin 0
+csensor iin 0 10p
+
+* PREAMP INTO THE INTEGRATOR
+xbias vdd 0 vbp bias
+xpreamp vdd 0 vbp iin iin range vcm vp preamp
+xintegrator vdd 0 vbp vp vd vcm vi integrator
+
+.dc iin -1.5n 1.5n 0.5p
+.meas dc null_current when v(vi)=v(vcm) cross=1
+.meas dc input_pa param='null_current*1e12'
+.end

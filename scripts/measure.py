@@ -1,0 +1,228 @@
+#!/usr/bin/env python3
+"""Measurements on ngspice wrdata files, printed as 'name = value' lines for signoff."""
+
+import argparse
+import math
+import sys
+
+import numpy as np
+
+
+class MeasureError(Exception):
+    pass
+
+
+# READING
+
+def read_wrdata(path):
+    """Columns of a wrdata file written with wr_singlescale and wr_vecnames.
+
+    A name that heads two neighbouring columns is a complex vector (real, imaginary).
+    """
+    try:
+        with open(path) as stream:
+            lines = [line.split() for line in stream if line.strip()]
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error.strerror}") from None
+    if len(lines) < 3:
+        raise MeasureError(f"{path} holds fewer than two rows of data")
+    names, rows = lines[0], lines[1:]
+    try:
+        table = np.array([[float(word) for word in row] for row in rows])
+    except ValueError:
+        raise MeasureError(f"{path} has a row that is not all numbers") from None
+    if table.ndim != 2 or table.shape[1] != len(names):
+        raise MeasureError(f"{path} has rows of another length than its header")
+    if not np.all(np.isfinite(table)):
+        raise MeasureError(f"{path} holds a value that is not finite")
+    columns, index = {}, 0
+    while index < len(names):
+        name = names[index].lower()
+        if index + 1 < len(names) and names[index + 1].lower() == name:
+            columns[name] = table[:, index] + 1j * table[:, index + 1]
+            index += 2
+        else:
+            columns[name] = table[:, index]
+            index += 1
+    return columns
+
+
+def column(columns, name):
+    if name.lower() not in columns:
+        raise MeasureError(f"no column {name}; there are {', '.join(columns)}")
+    return columns[name.lower()]
+
+
+# CROSSINGS
+
+def crossings(time, signal, level, rising=True):
+    """Times at which signal passes level upwards (or downwards), by linear interpolation."""
+    above = signal > level
+    if rising:
+        found = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        found = np.nonzero(above[:-1] & ~above[1:])[0]
+    share = (level - signal[found]) / (signal[found + 1] - signal[found])
+    return time[found] + share * (time[found + 1] - time[found])
+
+
+# START-UP
+
+def settle_time(time, supply, current, tolerance=0.05, supply_share=0.9, least_current=0.1e-6):
+    """Seconds from the supply reaching supply_share of its final value to the current staying
+    within tolerance of its final value. A reference that never started reads as the whole run."""
+    if len(time) < 2 or np.any(np.diff(time) <= 0):
+        raise MeasureError("time must rise from row to row")
+    start = crossings(time, supply, supply_share * supply[-1])
+    if start.size == 0:
+        raise MeasureError("the supply never reaches its final value")
+    final = current[-1]
+    if abs(final) < least_current:
+        return time[-1] - start[0]
+    outside = np.nonzero(np.abs(current - final) > tolerance * abs(final))[0]
+    settled = time[outside[-1] + 1] if outside.size else time[0]
+    return max(settled - start[0], 0.0)
+
+
+# LOOP GAIN
+
+def phase_margin(frequency, loop_gain):
+    """(margin in degrees, frequency) at the worst falling unity crossing of the loop gain.
+
+    The loop gain is the return ratio T of 1 + T, so a stable loop starts near 0 degrees.
+    """
+    if len(frequency) < 2 or np.any(np.diff(frequency) <= 0):
+        raise MeasureError("frequency must rise from row to row")
+    magnitude = np.log10(np.abs(loop_gain))
+    phase = np.degrees(np.unwrap(np.angle(loop_gain)))
+    phase -= 360 * np.round(phase[0] / 360)
+    falling = np.nonzero((magnitude[:-1] > 0) & (magnitude[1:] <= 0))[0]
+    if falling.size == 0:
+        raise MeasureError("the loop gain never falls through unity")
+    results = []
+    for index in falling:
+        share = magnitude[index] / (magnitude[index] - magnitude[index + 1])
+        unity = 10 ** (np.log10(frequency[index]) + share * np.log10(frequency[index + 1] / frequency[index]))
+        angle = phase[index] + share * (phase[index + 1] - phase[index])
+        results.append((180 + angle, unity))
+    return min(results)
+
+
+# LINEARITY
+
+def nonlinearity_pct(inputs, outputs, full_scale):
+    """End-point nonlinearity, as the largest input-referred deviation in % of full_scale."""
+    inputs, outputs = np.asarray(inputs, float), np.asarray(outputs, float)
+    if inputs.size < 3 or inputs.size != outputs.size:
+        raise MeasureError("nonlinearity needs three or more pairs of input and output")
+    order = np.argsort(inputs)
+    inputs, outputs = inputs[order], outputs[order]
+    slope = (outputs[-1] - outputs[0]) / (inputs[-1] - inputs[0])
+    if slope == 0 or not math.isfinite(slope):
+        raise MeasureError("the output does not move between the end points")
+    line = outputs[0] + slope * (inputs - inputs[0])
+    return float(np.max(np.abs((outputs - line) / slope)) / full_scale * 100)
+
+
+# DENSITY
+
+def density_window(time, clock, level, integrator, reference, cycles=256, after=0.0):
+    """Indices of the clock's rising edges that bound a window of cycles, starting at the
+    first rising edge after the integrator's first upward crossing of the reference past after."""
+    edges = crossings(time, clock, level)
+    starts = crossings(time, integrator - reference, 0.0)
+    starts = starts[starts > after]
+    if starts.size == 0:
+        raise MeasureError("the integrator output never rises through the reference")
+    first = int(np.searchsorted(edges, starts[0]))
+    if first + cycles >= edges.size:
+        raise MeasureError(f"the record holds {max(edges.size - first - 1, 0)} cycles after the crossing, not {cycles}")
+    return edges[first:first + cycles + 1]
+
+
+def density(time, bits, level, edges):
+    """Share of ones of a bitstream sampled at each of edges but the last."""
+    sampled = np.interp(edges[:-1], time, bits)
+    return float(np.mean(sampled > level))
+
+
+def window_mean(time, signal, start, stop):
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 2:
+        raise MeasureError("the averaging window holds fewer than two samples")
+    return float(np.trapezoid(signal[inside], time[inside]) / (time[inside][-1] - time[inside][0]))
+
+
+def density_error_pct(measured, rest, vp_mean, span, full_scale_volts):
+    """Ones density against the density that vp calls for, in % of full scale.
+
+    rest is the level of vp that gives half ones (vcm plus the designed shift), span the change of
+    vp from all zeros to all ones, and full_scale_volts the change of vp at full-scale current.
+    """
+    expected = 0.5 + (rest - vp_mean) / span
+    return (measured - expected) * span / full_scale_volts * 100, expected
+
+
+# COMMAND LINE
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    commands = parser.add_subparsers(dest="command", required=True)
+    settle = commands.add_parser("settle", help="columns: time, supply, bias current")
+    settle.add_argument("file")
+    margin = commands.add_parser("margin", help="columns: frequency, complex loop gain")
+    margin.add_argument("file")
+    margin.add_argument("--column", default=None, help="the loop gain's name, if not the second column")
+    linearity = commands.add_parser("linearity", help="columns: input current, output voltage")
+    linearity.add_argument("file")
+    linearity.add_argument("--full-scale", type=float, required=True, help="full-scale input, in the input's unit")
+    bits = commands.add_parser("density", help="columns: time and the vectors clock, vi, reference, vp, bits")
+    bits.add_argument("file")
+    bits.add_argument("--vdd", type=float, required=True)
+    bits.add_argument("--shift", type=float, required=True, help="designed rest-level shift of vp over vcm, V")
+    bits.add_argument("--span", type=float, required=True, help="change of vp from all zeros to all ones, V")
+    bits.add_argument("--full-scale-volts", type=float, required=True, help="vp change at full-scale current, V")
+    bits.add_argument("--after", type=float, default=0.0, help="seconds to let pass before the window")
+    bits.add_argument("--cycles", type=int, default=256)
+    arguments = parser.parse_args(argv)
+
+    try:
+        columns = read_wrdata(arguments.file)
+        names = list(columns)
+        if arguments.command == "settle":
+            if len(names) < 3:
+                raise MeasureError("settle needs time, supply and current")
+            seconds = settle_time(*(columns[name].real for name in names[:3]))
+            print(f"settle_us = {seconds * 1e6:.6g}")
+        elif arguments.command == "margin":
+            gain = column(columns, arguments.column) if arguments.column else columns[names[1]]
+            if not np.iscomplexobj(gain):
+                raise MeasureError("the loop gain must be complex")
+            degrees, unity = phase_margin(columns[names[0]].real, gain)
+            print(f"phase_margin_deg = {degrees:.6g}")
+            print(f"unity_hz = {unity:.6g}")
+        elif arguments.command == "linearity":
+            if len(names) < 2:
+                raise MeasureError("linearity needs input and output")
+            print(f"nonlinearity_pct = {nonlinearity_pct(columns[names[0]].real, columns[names[1]].real, arguments.full_scale):.6g}")
+        else:
+            time = columns[names[0]].real
+            clock, integrator, reference, vp, dout = (column(columns, name).real for name in ("clock", "vi", "reference", "vp", "bits"))
+            edges = density_window(time, clock, arguments.vdd / 2, integrator, reference, arguments.cycles, arguments.after)
+            ones = density(time, dout, arguments.vdd / 2, edges)
+            rest = window_mean(time, reference, edges[0], edges[-1]) + arguments.shift
+            vp_mean = window_mean(time, vp, edges[0], edges[-1])
+            error, expected = density_error_pct(ones, rest, vp_mean, arguments.span, arguments.full_scale_volts)
+            print(f"density = {ones:.6g}")
+            print(f"expected_density = {expected:.6g}")
+            print(f"vp_mean = {vp_mean:.6g}")
+            print(f"window_start_us = {edges[0] * 1e6:.6g}")
+            print(f"density_error_pct = {abs(error):.6g}")
+    except MeasureError as error:
+        print(f"measure.py: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

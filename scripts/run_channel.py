@@ -1,0 +1,41 @@
+#!/usr/bin/env python3
+"""Runs the transistor channel at typical on one DC input and reads the current back from its bitstream."""
+
+import argparse
+import re
+import subprocess
+import sys
+
+SPAN = 1.02        # vp change from all zeros to all ones, V
+NOMINAL = {3: 100e6, 30: 10e6}
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--config", required=True)
+    parser.add_argument("--range-na", type=int, choices=sorted(NOMINAL), default=3)
+    parser.add_argument("--input-na", type=float, required=True)
+    arguments = parser.parse_args()
+
+    share = arguments.input_na / arguments.range_na
+    if abs(share) > 1:
+        parser.error("the input lies outside the range")
+    command = ["signoff", "sim", arguments.config, "modulator", "--corner", "typical",
+               "--at", f"full_scale_na={arguments.range_na}", "--at", f"input_fs={share:g}"]
+    done = subprocess.run(command, capture_output=True, text=True)
+    print(done.stdout, end="")
+    found = re.search(r"\bdensity=([-+0-9.eE]+)", done.stdout)
+    if not found:
+        print(done.stderr, end="", file=sys.stderr)
+        print("run_channel.py: the run printed no density", file=sys.stderr)
+        return 1
+    ones = float(found[1])
+    # Mid-scale sits at the preamp's rest level, so the read-back current includes the channel's offset.
+    reading = (ones - 0.5) * SPAN / NOMINAL[arguments.range_na]
+    print(f"ones density = {ones:.4f}")
+    print(f"input read back = {reading * 1e9:.4f} nA (applied {arguments.input_na:g} nA)")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,218 @@
+import math
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
+import measure  # noqa: E402
+
+CASES = Path(__file__).parent / "cases"
+SCRIPT = Path(__file__).resolve().parents[1] / "scripts" / "measure.py"
+
+
+def write(path, names, rows):
+    path.write_text(" ".join(names) + "\n" + "\n".join(" ".join(f"{value:.12e}" for value in row) for row in rows) + "\n")
+
+
+def run(*words):
+    return subprocess.run([sys.executable, str(SCRIPT), *map(str, words)], capture_output=True, text=True)
+
+
+# READING
+
+def test_complex_columns_pair_up(tmp_path):
+    path = tmp_path / "ac.dat"
+    write(path, ["frequency", "loop", "loop", "v(a)"], [[1, 2, -3, 4], [10, 5, 6, 7]])
+    columns = measure.read_wrdata(path)
+    assert columns["loop"][1] == 5 + 6j
+    assert columns["v(a)"][0] == 4
+
+
+@pytest.mark.parametrize("text", ["", "time v\n1 2\n", "time v\n0 1\n1 x\n", "time v\n0 1\n1 2 3\n", "time v\n0 1\n1 nan\n"])
+def test_garbled_file_fails(tmp_path, text):
+    path = tmp_path / "bad.dat"
+    path.write_text(text)
+    with pytest.raises(measure.MeasureError):
+        measure.read_wrdata(path)
+
+
+def test_missing_file_fails_on_the_command_line(tmp_path):
+    done = run("settle", tmp_path / "absent.dat")
+    assert done.returncode != 0 and "settle_us" not in done.stdout
+
+
+# START-UP
+
+def startup_record(tau, delay, final=1e-6, ramp=10e-6):
+    time = np.linspace(0, 400e-6, 40001)
+    supply = np.clip(time / ramp, 0, 1) * 1.2
+    current = np.where(time > delay, final * (1 - np.exp(-(time - delay) / tau)), 0.0)
+    return time, supply, current
+
+
+def test_settle_time_known_answer():
+    time, supply, current = startup_record(tau=10e-6, delay=20e-6)
+    expected = 20e-6 + 10e-6 * math.log(20) - 9e-6
+    assert measure.settle_time(time, supply, current) == pytest.approx(expected, rel=0.01)
+
+
+def test_settle_time_of_a_dead_reference_is_the_whole_run():
+    time, supply, _ = startup_record(tau=10e-6, delay=20e-6)
+    assert measure.settle_time(time, supply, np.zeros_like(time)) == pytest.approx(400e-6 - 9e-6, rel=1e-3)
+
+
+def test_settle_time_reads_the_sign_of_a_sunk_current():
+    time, supply, current = startup_record(tau=10e-6, delay=20e-6)
+    assert measure.settle_time(time, supply, -current) == pytest.approx(measure.settle_time(time, supply, current))
+
+
+def test_settle_command_line(tmp_path):
+    time, supply, current = startup_record(tau=5e-6, delay=30e-6)
+    path = tmp_path / "startup.dat"
+    write(path, ["time", "v(vdd)", "i(vsense)"], np.column_stack([time, supply, current]))
+    done = run("settle", path)
+    assert done.returncode == 0
+    value = float(done.stdout.split("=")[1])
+    assert value == pytest.approx((30e-6 + 5e-6 * math.log(20) - 9e-6) * 1e6, rel=0.01)
+
+
+# LOOP GAIN
+
+def two_pole(frequency, gain, first, second):
+    s = 2j * np.pi * frequency
+    return gain / (1 + s / (2 * np.pi * first)) / (1 + s / (2 * np.pi * second))
+
+
+def test_phase_margin_known_answer():
+    frequency = np.logspace(0, 9, 2001)
+    loop = two_pole(frequency, 1e4, 100, 1e6)
+    degrees, unity = measure.phase_margin(frequency, loop)
+    exact_unity = 786151.0  # where |T| = 1, solved by hand for these poles
+    assert unity == pytest.approx(exact_unity, rel=0.01)
+    assert degrees == pytest.approx(180 - math.degrees(math.atan(exact_unity / 100) + math.atan(exact_unity / 1e6)), abs=0.3)
+
+
+def test_phase_margin_of_inverted_loop_differs():
+    frequency = np.logspace(0, 9, 2001)
+    loop = two_pole(frequency, 1e4, 100, 1e6)
+    right, _ = measure.phase_margin(frequency, loop)
+    wrong, _ = measure.phase_margin(frequency, -loop)
+    assert abs(right - wrong) > 90 or wrong < 0
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_phase_margin_takes_the_worst_falling_crossing(order):
+    frequency = np.logspace(0, 6, 3001)
+    magnitude = np.where(frequency < 1e3, 10 ** (2 - np.log10(frequency)), 10 ** (np.log10(frequency) - 3.5))
+    magnitude = np.where(frequency > 1e5, 10 ** (6.5 - 1.5 * np.log10(frequency)) * 10 ** (-0.25), magnitude)
+    margins = [70, 40][::order]
+    phase = np.where(frequency < 1e4, margins[0] - 180, margins[1] - 180)
+    loop = magnitude * np.exp(1j * np.radians(phase))
+    degrees, _ = measure.phase_margin(frequency, loop)
+    assert degrees == pytest.approx(40, abs=0.5)
+
+
+def test_loop_gain_below_unity_fails():
+    frequency = np.logspace(0, 6, 100)
+    with pytest.raises(measure.MeasureError):
+        measure.phase_margin(frequency, two_pole(frequency, 0.5, 100, 1e5))
+
+
+# LINEARITY
+
+def test_nonlinearity_known_answer():
+    inputs = np.linspace(-3e-9, 3e-9, 11)
+    outputs = 0.5 - 1e8 * inputs + 1e-3 * (1 - (inputs / 3e-9) ** 2)
+    # A bow of 1 mV at the centre is 10 pA of input at 100 MOhm, 0.333% of 3 nA.
+    assert measure.nonlinearity_pct(inputs, outputs, 3e-9) == pytest.approx(1e-3 / 1e8 / 3e-9 * 100, rel=1e-3)
+
+
+def test_nonlinearity_ignores_order_and_sign_of_gain():
+    inputs = np.linspace(-3e-9, 3e-9, 11)
+    outputs = 0.5 + 1e8 * inputs + 2e-3 * (1 - (inputs / 3e-9) ** 2)
+    forward = measure.nonlinearity_pct(inputs, outputs, 3e-9)
+    assert measure.nonlinearity_pct(inputs[::-1], outputs[::-1], 3e-9) == pytest.approx(forward)
+    assert forward == pytest.approx(2 * 1e-3 / 1e8 / 3e-9 * 100, rel=1e-3)
+
+
+def test_straight_line_has_no_nonlinearity():
+    inputs = np.linspace(-1, 1, 11)
+    assert measure.nonlinearity_pct(inputs, 3 * inputs + 1, 1) == pytest.approx(0, abs=1e-9)
+
+
+# DENSITY
+
+def modulator_record(pattern, cycles=300, crossing_cycle=10.3, vdd=1.2, vp=0.5):
+    period, steps = 1e-6, 40
+    time = np.arange(cycles * steps) * period / steps
+    phase = (time / period) % 1
+    clock = np.where(phase < 0.5, 0.0, vdd)  # rising edge at mid period
+    index = (time / period).astype(int)
+    dout = np.array([vdd * pattern[i % len(pattern)] for i in index], float)
+    vi = 0.45 + 0.01 * np.sign(time / period - crossing_cycle)
+    vcm = np.full_like(time, 0.45)
+    return time, clock, vi, vcm, np.full_like(time, vp), dout
+
+
+def test_density_known_answer():
+    time, clock, vi, vcm, vp, dout = modulator_record([1, 1, 1, 0])
+    edges = measure.density_window(time, clock, 0.6, vi, vcm)
+    assert edges.size == 257
+    assert edges[0] > 10.3e-6 and edges[0] < 11.6e-6
+    assert measure.density(time, dout, 0.6, edges) == pytest.approx(0.75)
+
+
+def test_density_counts_ones_not_zeros():
+    time, clock, vi, vcm, vp, dout = modulator_record([1, 0, 0, 0])
+    edges = measure.density_window(time, clock, 0.6, vi, vcm)
+    assert measure.density(time, dout, 0.6, edges) == pytest.approx(0.25)
+
+
+def test_density_window_starts_on_a_rising_crossing_only():
+    time, clock, vi, vcm, vp, dout = modulator_record([1, 0])
+    with pytest.raises(measure.MeasureError):
+        measure.density_window(time, clock, 0.6, 2 * vcm - vi, vcm)
+
+
+def test_short_record_fails():
+    time, clock, vi, vcm, vp, dout = modulator_record([1, 0], cycles=200)
+    with pytest.raises(measure.MeasureError):
+        measure.density_window(time, clock, 0.6, vi, vcm)
+
+
+def test_density_error_in_percent_of_full_scale():
+    # With vp at its rest level the loop calls for half ones. A density of 0.505 is then
+    # 0.005 too high; with a span of 0.6 V and 0.3 V per full scale that is 1% of full scale.
+    error, expected = measure.density_error_pct(0.505, 0.52, 0.52, 0.6, 0.3)
+    assert expected == pytest.approx(0.5)
+    assert error == pytest.approx(1.0)
+
+
+def test_density_error_sign_follows_vp():
+    # vp below its rest level calls for more ones, so the same density reads as too few.
+    error, expected = measure.density_error_pct(0.6, 0.52, 0.52 - 0.102, 1.02, 0.3)
+    assert expected == pytest.approx(0.6)
+    assert error == pytest.approx(0, abs=1e-9)
+    low, _ = measure.density_error_pct(0.6, 0.52, 0.52 + 0.102, 1.02, 0.3)
+    assert low == pytest.approx(0.2 * 1.02 / 0.3 * 100)
+
+
+def test_density_command_line(tmp_path):
+    time, clock, vi, vcm, vp, dout = modulator_record([1, 1, 0, 0], vp=0.52)
+    path = tmp_path / "modulator.dat"
+    write(path, ["time", "clock", "vi", "reference", "vp", "bits"], np.column_stack([time, clock, vi, vcm, vp, dout]))
+    done = run("density", path, "--vdd", 1.2, "--shift", 0.07, "--span", 1.02, "--full-scale-volts", 0.3)
+    assert done.returncode == 0, done.stderr
+    values = dict(line.split(" = ") for line in done.stdout.strip().split("\n"))
+    assert float(values["density"]) == pytest.approx(0.5)
+    assert float(values["density_error_pct"]) == pytest.approx(0, abs=1e-6)
+
+
+def test_density_command_line_needs_its_columns(tmp_path):
+    path = tmp_path / "modulator.dat"
+    write(path, ["time", "clk", "vi"], [[0, 0, 0], [1, 1, 1], [2, 0, 1]])
+    done = run("density", path, "--vdd", 1.2, "--shift", 0.07, "--span", 1.02, "--full-scale-volts", 0.3)
+    assert done.returncode != 0 and "density_error_pct" not in done.stdout
