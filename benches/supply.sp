@@ -12,6 +12,11 @@ vlow_source low_source 0 0.15
 rlow low_source vdac_lo 100
 vhigh_source high_source 0 0.75
 rhigh_ref high_source vdac_hi 100
+
+* REFERENCE DECOUPLING
+cvcm vcm 0 100p
+cdac_low vdac_lo 0 10p
+cdac_high vdac_hi 0 10p
 rrange range 0 1k
 
 * CLOCK AND RESET

@@ -75,3 +75,15 @@ Bias
   typical, against the 1% that the plan allows the start-up leg. It is listed in signoff/pending.
 - **ngspice.** A ``.param`` named ``ln`` breaks the PSP model expressions, because it collides
   with the ``ln()`` function.
+
+Channel transients
+------------------
+
+- **Density error from the integration.** With ngspice's default truncation-error tolerance
+  (trtol = 7) the channel at +0.3 of full scale read 1.55% and 2.92% of full scale too many ones
+  in two runs that differed only in their start, while the window's residue on Cint was below
+  0.2 counts. The charge was lost in the time steps. trtol = 1 in the configuration's [spice]
+  options gave 0.22% on the same case, at about 1.7 times the run time.
+- **Timestep too small.** Two runs stopped with "timestep too small" on the reference nodes after
+  the reset was moved to 0.3 us. The bench references now have decoupling (100 pF on vcm, 10 pF on
+  each DAC level), and the trtol = 1 run of the failing case completed.
