@@ -43,7 +43,8 @@ vsense mirror hold 0
 rhold hold_source hold 1k
 vhold hold_source 0 0.45
 
-.save v(vdd) i(vsense) i(vsupply) @n.xbias.xstart.nsg13_lv_pmos[ids]
+.save v(vdd) i(vsense) i(vsupply)
+.save @n.xbias.xstart.nsg13_lv_pmos[ids] @n.xbias.xsense.nsg13_lv_pmos[ids] @n.xbias.xinvp.nsg13_lv_pmos[ids]
 .tran {min(ramp_us*2e-8, 5e-7)} {ramp_us*1e-6 + 400e-6} 0 {min(ramp_us*2e-8, 5e-7)}
 
 .control
@@ -56,11 +57,17 @@ wrdata startup.dat v(vdd) i(vsense)
 let last = length(time) - 1
 let supply_final = v(vdd)[last]
 let bias_final = i(vsense)[last]
-let start_final = @n.xbias.xstart.nsg13_lv_pmos[ids][last]
 let own_final = -i(vsupply)[last] - bias_final
 let bias_ua = bias_final * 1e6
 let bias_supply_ua = own_final * 1e6
-let startup_leak_pct = 100 * start_final / bias_final
+
+* START-UP LEAK
+* Every start-up path draws its current through one of the three PMOS on vdd, so their sum is the
+* whole start-up current. Magnitudes are summed so that a leak in either direction counts.
+let start_final = abs(@n.xbias.xstart.nsg13_lv_pmos[ids][last])
+let sense_final = abs(@n.xbias.xsense.nsg13_lv_pmos[ids][last])
+let inverter_final = abs(@n.xbias.xinvp.nsg13_lv_pmos[ids][last])
+let startup_leak_pct = 100 * (start_final + sense_final + inverter_final) / bias_final
 print bias_ua bias_supply_ua startup_leak_pct
 
 .endc

@@ -71,8 +71,15 @@ Bias
 - **Start-up that never shut.** The first sense branch could not overdrive its pull-down, so the
   start-up device kept injecting and the current reached 1.67 uA. The sense device is now a bias
   unit against a 200 um long pull-down of 0.12 uA.
-- **Start-up leg current.** That pull-down draws 0.12 uA at all times, 12% of the bias current at
-  typical, against the 1% that the plan allows the start-up leg. It is listed in signoff/pending.
+- **Start-up leg current.** That pull-down first drew 0.12 uA at all times, 12% of the bias
+  current at typical against the 1% allowed to the start-up leg. The pull-downs are now gated by an
+  inverter on ctl, so they switch off once the mirror copy has set ctl high, and only leakage is
+  left (0.03% at typical, 0.18% at fast, startup bench).
+- **Start-up latch on fast ramps.** Without a capacitor on ctl, a 1 us ramp lifted ctl to 0.74 of
+  vdd before the inverter output came up, and the latch never armed. 150 fF of cap_cmim holds ctl
+  low during the ramp. On slow ramps at 27 C and above, leakage sets ctl high first and the latch
+  stays unarmed, but the core then starts by itself, because the sense device copies the core's
+  own current.
 - **ngspice.** A ``.param`` named ``ln`` breaks the PSP model expressions, because it collides
   with the ``ln()`` function.
 
