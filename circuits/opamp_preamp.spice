@@ -1,31 +1,53 @@
 .subckt opamp_preamp vdd vss vbp inp inn out
 
-* TAIL
-xtail tail vbp vdd vdd sg13_lv_pmos w=4u l=2u m=2               ; two bias units, 2 uA
-
-* INPUT PAIR
+* TAIL AND INPUT PAIR
 * The n-well of the pair is tied to its common source, so the body effect leaves the cold headroom alone.
-xinput_n mirror_top inn tail tail sg13_lv_pmos w=40u l=4u      ; weak inversion, 160 um2 for 0.17 mV sigma(Vt)
-xinput_p stage1 inp tail tail sg13_lv_pmos w=40u l=4u          ; twin of xinput_n
+xtail tail vbp vdd vdd sg13_lv_pmos w=4u l=2u m=2               ; two bias units, 2 uA
+xinput_n fold_n inn tail tail sg13_lv_pmos w=40u l=4u           ; weak inversion, 160 um2 for 0.17 mV sigma(Vt)
+xinput_p fold_p inp tail tail sg13_lv_pmos w=40u l=4u           ; twin of xinput_n
 
-* LOAD MIRROR
-xload_n mirror_low mirror_top vss vss sg13_lv_nmos w=4u l=16u  ; W/L 1/4 keeps gm low against the pair, 64 um2
-xload_p stage1_low mirror_top vss vss sg13_lv_nmos w=4u l=16u  ; twin of xload_n
-xcascode_n mirror_top cascode_bias mirror_low vss sg13_lv_nmos w=8u l=1u  ; weak inversion, small Vgs for headroom
-xcascode_p stage1 cascode_bias stage1_low vss sg13_lv_nmos w=8u l=1u      ; lifts the halo-limited NMOS output resistance
+* FOLDING SINKS
+xsink_n fold_n sink_gate vss vss sg13_lv_nmos w=10u l=48u       ; 1.3 uA, long for low gm against the pair, wide for Vdsat
+xsink_p fold_p sink_gate vss vss sg13_lv_nmos w=10u l=48u       ; twin of xsink_n
 
-* CASCODE BIAS
-* A replica of the mirror device sets its Vgs, and the drop across rhigh adds the mirror's Vds. The
-* drop follows the bias current, which keeps the cascode out of triode at ff 105 C, where the long
-* NMOS threshold falls to 0.09 V.
-xcascode_source cascode_bias vbp vdd vdd sg13_lv_pmos w=4u l=2u            ; one bias unit
-xcascode_drop cascode_bias cascode_diode vss rhigh w=0.5u l=24u            ; 85 kOhm, 85 mV at typical
-xcascode_diode cascode_diode cascode_diode vss vss sg13_lv_nmos w=4u l=16u ; replica of xload_n
+* NMOS CASCODES
+xcascode_n mirror cascode_gate fold_n vss sg13_lv_nmos w=4u l=8u   ; weak inversion at the 0.3 uA left after folding
+xcascode_p stage1 cascode_gate fold_p vss sg13_lv_nmos w=4u l=8u   ; twin of xcascode_n
+
+* PMOS CASCODE MIRROR
+xmirror_n mirror_drain mirror vdd vdd sg13_lv_pmos w=2u l=6u                    ; strong inversion, 0.45 V Vsg at ff 105 C
+xmirror_p stage1_drain mirror vdd vdd sg13_lv_pmos w=2u l=6u                    ; twin of xmirror_n
+xpcascode_n mirror pcascode_gate mirror_drain vdd sg13_lv_pmos w=4u l=1u        ; weak inversion, small Vsd
+xpcascode_p stage1 pcascode_gate stage1_drain vdd sg13_lv_pmos w=4u l=1u        ; twin of xpcascode_n
+
+* SINK BIAS
+xsink_source sink_gate vbp vdd vdd sg13_lv_pmos w=4u l=2u       ; one bias unit
+xsink_diode sink_gate sink_gate vss vss sg13_lv_nmos w=8u l=48u ; the sinks are 5/4 of it
+
+* NMOS CASCODE BIAS
+* The replica stands on rhigh, so the fold nodes settle at the drop across it, which follows the bias
+* current. The drop grows at ff 105 C, where the long sinks need the most, and shrinks at ss -40 C, where
+* the headroom is short.
+xcascode_source cascode_gate vbp vdd vdd sg13_lv_pmos w=4u l=2u                   ; one bias unit
+xcascode_diode cascode_gate cascode_gate cascode_drop vss sg13_lv_nmos w=4u l=8u m=3 ; cascode density at 1 uA
+xcascode_drop cascode_drop vss vss rhigh w=0.5u l=92u                             ; 0.3 V at typical
+
+* PMOS CASCODE BIAS
+* Same scheme upside down: the mirror keeps the drop across xpcascode_drop as its Vsd.
+xpcascode_sink pcascode_gate load_gate vss vss sg13_lv_nmos w=4u l=16u                ; 1 uA
+xpcascode_diode pcascode_gate pcascode_gate pcascode_drop vdd sg13_lv_pmos w=4u l=1u m=3 ; cascode density at 1 uA
+xpcascode_drop vdd pcascode_drop vss rhigh w=0.5u l=56u                               ; 0.2 V at typical
 
 * SECOND STAGE
-xdriver out stage1 vss vss sg13_lv_nmos w=4u l=16u m=4         ; mirror density, so the systematic offset cancels
-xsource out vbp vdd vdd sg13_lv_pmos w=4u l=2u m=4              ; four bias units, 4 uA
+* The driver is made of mirror units at the mirror's current density, so stage1 rests at the mirror's
+* gate voltage and the systematic offset cancels. Its gate leakage loads stage1 (9 nS for 200 um2 at
+* ff 105 C), so the mirror unit is kept small and the driver stays near 120 um2.
+xload_source load_gate vbp vdd vdd sg13_lv_pmos w=4u l=2u       ; one bias unit
+xload_diode load_gate load_gate vss vss sg13_lv_nmos w=4u l=16u ; L = 16u saturates by 0.3 V at ff 105 C
+xdriver out stage1 vdd vdd sg13_lv_pmos w=2u l=6u m=10          ; ten mirror units, 3 uA
+xload out load_gate vss vss sg13_lv_nmos w=4u l=16u m=3         ; three load units, 3 uA
 
 * COMPENSATION
-xmiller stage1 out cap_cmim w=31u l=31u                          ; 1.45 pF
+xzero stage1 miller vss rhigh w=0.5u l=27u                      ; 88 kOhm, above 1/gm of the driver at every corner
+xmiller miller out cap_cmim w=31u l=31u                         ; 1.45 pF
 .ends opamp_preamp

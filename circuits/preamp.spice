@@ -1,7 +1,7 @@
 .include opamp_preamp.spice
 
 .subckt preamp vdd vss vbp iin sense range vcm vp
-.param unit_length=82.4u
+.param unit_length=82.37u
 
 * AMPLIFIER
 * The inverting input is its own port (sense), joined to iin at the pin, so that a testbench can break
