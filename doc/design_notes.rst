@@ -7,29 +7,44 @@ with ``signoff sim`` unless a line says otherwise.
 Preamp op-amp (A1)
 ------------------
 
+A1 is a folded-cascode first stage (PMOS pair in weak inversion, long NMOS sinks, NMOS and PMOS
+cascodes) driving a PMOS common-source second stage with an NMOS current-source load. It draws
+9.7 uA at typical. Its open-loop gain with the Rin load, from scratch sweeps of the output level,
+is 103 dB to 105 dB at typical and slow and 97 dB to 100 dB at fast over the used range, and
+91.7 dB at 0.10 V and 95.0 dB at vdd - 0.12 V at ss, -40 C, 1.08 V.
+
 - **Low gain from the NMOS loads.** The first A1 had a plain NMOS mirror and NMOS driver and
   reached only 69 dB at typical. The kit's long NMOS devices have an Early voltage of only
   2 V to 4 V at 1 uA, even at L = 12 um (halo implants), while the PMOS pair reaches about 40 V.
-  We cascoded the load mirror, which gave 85 dB at typical and 89 dB at ss, -40 C.
-- **Cascode in triode at ff, 105 C.** With the cascode gate set by a third-width NMOS diode, the
-  cascode fell into triode at ff, 105 C, where the long NMOS threshold is 0.09 V and the bias
-  current doubles, so the gain dropped to 71 dB. The cascode gate is now a replica of the mirror
-  device plus the drop of the bias current across 85 kOhm of rhigh, which tracks the mirror's
-  Vds. The gain at fast rose to 76 dB (ff, 105 C, 1.32 V, open-loop sweep in a scratch deck).
-- **Still short at fast.** The transimpedance window needs 86 dB at fast, and 76 dB leaves the
-  3 nA range at -40.33% at fast while the 10 MOhm range is inside (transimpedance bench, unit
-  length 82.4 um). A cascode mirror cannot keep both devices saturated at ff, 105 C, because the
-  mirror's Vgs is barely more than its own Vdsat there. A folded-cascode first stage feeding a
-  PMOS driver is the candidate fix. The row is listed in signoff/pending.
+  A cascoded NMOS mirror gave 85 dB at typical and 89 dB at ss, -40 C.
+- **Cascode in triode at ff, 105 C.** There the long NMOS threshold falls to 0.09 V and the bias
+  current doubles, so the diode side of an NMOS cascode mirror has no headroom, and the gain fell
+  to 71 dB (76 dB with a replica-plus-rhigh cascode bias). That left the 3 nA range at -40.33% at
+  fast (transimpedance bench). The folded cascode removes the diode-side constraint, because
+  its mirror is PMOS, and its NMOS fold node sits at an rhigh drop of the bias current (0.30 V
+  typical, 0.22 V slow, 0.39 V fast).
+- **Driver width effect.** A 32 um driver against a 4 um mirror needed about 80 mV more Vgs
+  (narrow-width effect), which left 25 uV to 43 uV of systematic offset. The driver is now ten
+  copies of the mirror unit, which leaves at most 12.6 uV over the used range at fast.
+- **Second-stage load in triode at fast.** A 2u/16u load had 0.34 V of Vdsat at ff, 105 C. The
+  4u/16u load saturates by 0.3 V.
+- **Mirror noise and mismatch.** A weak-inversion 4u/4u PMOS mirror carried 28% of the noise and
+  about 0.3 mV of offset. A strong-inversion 2u/6u mirror at 0.35 uA replaced it.
+- **Driver gate leakage.** A 208 um2 driver loaded the first stage with about 9 nS at ff, 105 C,
+  which halved its output resistance. The driver gate area is now 120 um2.
+- **Sink mismatch.** 3u/16u sinks contributed about 0.49 mV. 10u/48u sinks at lower density
+  bring A1's sigma(Vos) to 0.33 mV (40 mismatch seeds in a scratch deck).
+- **Cascodes at the crossing.** At ff, 105 C, 1.08 V the NMOS cascode first had only 0.14 V and
+  fell into triode. Wider sinks and a smaller fold drop fixed it.
 
 Preamp network
 --------------
 
 - **Unit length.** The network uses 18, 3, 2 and 6 parallel units of one rhigh strip (R1, R2,
   R3a, R3b) and a tap divider of 2 over 8 units, which gives exactly a ratio of 10 between the
-  ranges. The unit length was first set to 85.4 um from a typical run and then moved to 82.4 um
-  from runs at slow and fast, which centres the 10 MOhm range at -3.8% (typical), +39.8% (slow)
-  and -39.9% (fast).
+  ranges. The unit length was first set to 85.4 um from a typical run, then to 82.4 um from runs
+  at slow and fast, and to 82.37 um with the folded A1, which puts the worst edges (+39.79% slow
+  and -39.91% fast) at the same margin of 0.146% in ratio (transimpedance bench, schematic).
 - **Loop probe.** A loop-gain probe needs a break that no bench element can make on the input
   node, so A1's inverting input is brought out as its own port (sense). The channel joins it to
   iin at the pin, and closed_loop puts the probe between them, where it drives a gate.
@@ -86,11 +101,17 @@ Bias
 Channel transients
 ------------------
 
-- **Density error from the integration.** With ngspice's default truncation-error tolerance
-  (trtol = 7) the channel at +0.3 of full scale read 1.55% and 2.92% of full scale too many ones
-  in two runs that differed only in their start, while the window's residue on Cint was below
-  0.2 counts. The charge was lost in the time steps. trtol = 1 in the configuration's [spice]
-  options gave 0.22% on the same case, at about 1.7 times the run time.
-- **Timestep too small.** Two runs stopped with "timestep too small" on the reference nodes after
-  the reset was moved to 0.3 us. The bench references now have decoupling (100 pF on vcm, 10 pF on
-  each DAC level), and the trtol = 1 run of the failing case completed.
+- **Timestep too small.** With the second-order gear method, five of eight 150 us channel
+  transients at typical stopped with "timestep too small", mostly about 30 ns after a rising clock
+  edge, while the SR latch flipped. The failures moved with any change of the netlist or options,
+  so they were numerical. Buffering the latch inputs (tried, not kept) cut them to three of
+  eight, and rshunt or itl4 did not help. First-order gear (backward Euler, maxord=1) ran all eight
+  and every later channel run, at about 3.5 times the run time, so the configuration sets it for
+  every bench.
+- **Density against charge.** The 256-cycle density of one run at +0.3 of full scale first read
+  1.55% of full scale above what vp called for. Corrected by the charge left on Cint at the window
+  ends, the same runs read within 0.24% of full scale at -0.6 to +0.3 of full scale, so the
+  reading is dominated by the window's residue, which is bounded by the integrator's limit cycle
+  (about 0.8 of a count, 1.1% of full scale with Rin = 1.7 Rdac).
+- **Reference decoupling.** The bench references have 100 pF on vcm and 10 pF on each DAC level,
+  as a board or a reference buffer would give them.

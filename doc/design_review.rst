@@ -20,9 +20,9 @@ whose run does not pass yet says so and is listed in signoff/pending.
        +/-40% window.
      - high
      - All legs from one rhigh unit strip, k set by the unit length, R3b switched by a 200 um NMOS
-       (40 Ohm at slow). A1 reaches 86 dB at slow but only 76 dB at fast, so the 3 nA range ends
-       0.33% outside the window at fast (design notes). Still open.
-     - transimpedance row, both ranges, every corner (open at fast, 3 nA)
+       (40 Ohm at slow). A1 has a folded-cascode first stage and keeps 97 dB at fast, so it costs
+       0.05% there. The worst edges sit 0.146% inside the window in ratio.
+     - transimpedance row, both ranges, every corner
    * - D2
      - A whole-channel gain row would sit on the same edges as D1.
      - high
@@ -32,12 +32,13 @@ whose run does not pass yet says so and is listed in signoff/pending.
      - At slow, full scale needs vp from 0.03 V to 0.87 V around vcm at 1.08 V.
      - high
      - R3a returns to a tap at 0.8 vcm, which lifts vp by 75 mV in both ranges, and Roff removes it
-       at the summing node. A1 keeps 70.6 dB at 0.10 V and 79.5 dB at 0.96 V (ss, -40 C, 1.08 V).
+       at the summing node. A1 keeps 91.7 dB at 0.10 V and 95.0 dB at 0.96 V (ss, -40 C, 1.08 V, scratch sweep).
      - transfer row at slow, both ranges; offset and conversion rows
    * - D4
      - The offset budget at 27 C understated Z at 105 C.
      - medium
-     - Pair and mirror sized for sigma(Vos1) near 0.3 mV, sigma(Vos2) 1.1 mV.
+     - A1's pair, sinks and mirror give sigma(Vos1) = 0.33 mV, A2 gives 1.1 mV (scratch mismatch
+       runs). With Rin = 1.7 Rdac, A2's offset reaches vp 3.5 times, not 2 times.
      - offset row, 40 samples at -40 C and 105 C
    * - D5
      - With Cint open at DC, A2's operating point is railed and its margin means nothing.
@@ -54,8 +55,8 @@ whose run does not pass yet says so and is listed in signoff/pending.
    * - D7
      - At fast the second pole of A1 can fall to twice the crossover.
      - medium
-     - Both op-amps keep the second pole far from the crossover; A1 keeps 73 degrees in the
-       10 MOhm range at fast.
+     - A1's second pole is 9.6 to 17.5 times its loop crossover and its driver's gm tracks the pair;
+       it keeps 79.7 degrees in the 10 MOhm range at fast. A2 keeps 74.9 degrees at fast.
      - phase_margin and integrator_phase_margin rows at fast
    * - D8
      - CI time of the channel transients and mismatch runs.
