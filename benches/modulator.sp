@@ -35,11 +35,12 @@ xdut vdd 0 iin range clk rst_n vcm vdac_lo vdac_hi dout channel
 
 * PRESET
 * The operating point would leave A2 at a rail, from which vi takes tens of cycles to return.
-* vi is preset to vcm instead, and the count starts at the first rising crossing after 5 us.
-.ic v(xdut.vi)=0.45
+* vi and the summing node are preset to vcm instead, so that A2 starts in its linear range, and the
+* count starts at the first rising crossing after 5 us.
+.ic v(xdut.vi)=0.45 v(xdut.xintegrator.vx)=0.45
 
 .save v(clk) v(xdut.vi) v(vcm) v(xdut.vp) v(dout)
-.tran 5n 275u 0 5n
+.tran 5n 300u 0 5n
 
 .control
 set wr_singlescale

@@ -14,5 +14,7 @@ xcomparator vdd vss clk vi vcm decision decision_n comparator
 * The flip-flop takes the latched decision on the falling clock edge, half a period after the comparator.
 xclock_inverter clk_n clk vdd vss sg13g2_inv_1
 xretime dout dout_n clk_n decision rst_n vdd vss sg13g2_dfrbp_1
+
+* DAC
 xdac vdd vss dout dout_n vdac_lo vdac_hi vd dac
 .ends channel
