@@ -49,8 +49,8 @@ whose run does not pass yet says so and is listed in signoff/pending.
    * - D6
      - Started from the operating point, vi returns from a rail inside the counted window.
      - high
-     - vi is preset to vcm, and the count starts 20 cycles later at a rising crossing of vi
-       through vcm.
+     - vi and the summing node are preset to vcm, and the count starts at the first rising
+       crossing of vi through vcm after 5 us.
      - conversion rows; tests of the density window
    * - D7
      - At fast the second pole of A1 can fall to twice the crossover.
