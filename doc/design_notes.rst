@@ -106,8 +106,9 @@ Channel transients
   edge, while the SR latch flipped. The failures moved with any change of the netlist or options,
   so they were numerical. Buffering the latch inputs (tried, not kept) cut them to three of
   eight, and rshunt or itl4 did not help. First-order gear (backward Euler, maxord=1) ran all eight
-  and every later channel run, at about 3.5 times the run time, so the configuration sets it for
-  every bench.
+  and the 28 channel runs of the first whole sign-off, at about 3.5 times the run time, so the
+  configuration sets it for every bench. That sign-off took 76 minutes on 8 cores, well over the
+  30 minutes that CI aims at.
 - **Density against charge.** The 256-cycle density of one run at +0.3 of full scale first read
   1.55% of full scale above what vp called for. Corrected by the charge left on Cint at the window
   ends, the same runs read within 0.24% of full scale at -0.6 to +0.3 of full scale, so the

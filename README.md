@@ -19,7 +19,30 @@ cap_cmim, with a retiming flip-flop from sg13g2_stdcell.
 
 ## Results
 
-RESULTS
+All figures below come from one `signoff run` of commit 1512acc in a clean clone (`.ci/run`, 76 minutes
+on 8 cores). Every block was simulated from its SPICE schematic with estimated wire loads; no
+layout is drawn yet, so nothing here is extracted. The noise figure is a `.noise` estimate of the
+preamp at its rest point. The verdict was SIGNOFF OPEN: every row that has a bench is met, and the
+rows of the model, the decimator and its flow are not built yet (signoff/pending).
+
+| Row | Limit | Worst | Where |
+|---|---|---|---|
+| Transimpedance against nominal, each range | -40% to +40% | -39.91% | fast, 3 nA range |
+| -3 dB bandwidth with the 10 pF source | at least 1 kHz | 1292 Hz | slow, 3 nA range |
+| Preamp loop phase margin | at least 55 deg | 79.7 deg | fast, 30 nA range |
+| DC end-point nonlinearity, 11 inputs | at most 0.5% | 0.0036% | slow, 3 nA range |
+| Input-referred offset, 3 sigma about the mean, 40 samples | +/-750 pA | -359 pA | typical process, 1.08 V, 105 C |
+| Input-referred noise, 10 Hz to 1 kHz (.noise estimate) | at most 10 pA (6 pA stretch) | 2.40 pA | typical |
+| Supply current of the converting channel | at most 100 uA | 21.8 uA | typical, 1.2 V |
+| Integrator loop phase margin | at least 55 deg | 74.9 deg | fast |
+| Reference start-up, ramps of 1 us and 1 ms | at most 100 us | 0.75 us | slow, 1 us ramp |
+| Ones density against vp, 256 cycles, typical | at most 1.5% | 0.84% | 3 nA range, -0.3 of full scale |
+| Ones density against vp, 256 cycles, every corner | at most 3% | 1.36% | fast, 3 nA range, +0.6 of full scale |
+| Ones density at full scale, slow (project row) | at most 3% | 1.01% | 3 nA range, -1 of full scale |
+| SNDR, model agreement, decimator bench and reset, flow slack and routing | | not built | |
+
+The planted fault (the bias start-up device's gate on vdd) failed the start-up row in the same run,
+as it must.
 
 ## Ports
 
@@ -52,10 +75,13 @@ python3 -m venv .venv && .venv/bin/pip install -r requirements.txt && PATH=$PWD/
 ```
 
 `make run` converts a DC input of `IIN` nA on the `RANGE` nA range with the transistor channel at
-the typical corner and prints the ones density and the current read back from it. `make test` runs
+the typical corner and prints the ones density and the current read back from it (1 nA on the
+3 nA range read back as 0.9961 nA in a run of commit 1512acc, schematic). One such run takes about
+20 minutes, because the channel transients use first-order integration (doc/design_notes.rst). `make test` runs
 the measurement tests, then `signoff run signoff/cosmo_faraday.toml`, then prints `signoff/pending`.
 `make bench NAME=transimpedance CORNER=slow` runs one bench at one corner. CI runs `.ci/run`, which
-builds its own virtual environment and runs `make test`.
+builds its own virtual environment, runs `make test`, fails on any test failure and on any verdict
+but SIGNOFF PASS or SIGNOFF OPEN, and prints its own duration.
 
 ## Layout of the repository
 
