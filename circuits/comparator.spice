@@ -36,8 +36,7 @@ xmhold_outn_n1 out_n set vss vss sg13_lv_nmos w=0.5u l=0.13u
 xmhold_outn_n2 out_n out vss vss sg13_lv_nmos w=0.5u l=0.13u
 
 * WIRE LOADS
-* Estimated wiring of a compact layout. The regenerating nodes need it in simulation too, where a
-* node with only junction capacitance stalls ngspice's time step at the decision.
+* Estimated wiring of a compact layout.
 xwire_tail tail vss cparasitic c=1f
 xwire_side_p side_p vss cparasitic c=1f
 xwire_side_n side_n vss cparasitic c=1f

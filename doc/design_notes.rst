@@ -108,7 +108,9 @@ Channel transients
   eight, and rshunt or itl4 did not help. First-order gear (backward Euler, maxord=1) ran all eight
   and the 28 channel runs of the first whole sign-off, at about 3.5 times the run time, so the
   configuration sets it for every bench. That sign-off took 76 minutes on 8 cores, well over the
-  30 minutes that CI aims at.
+  30 minutes that CI aims at. trtol=1 and rshunt=1e13 stay in the options from earlier attempts
+  at the same failure, and the comparator's 1 fF wire loads went in at the same time; none of
+  them stopped the failures, and no run has tested whether the options can go.
 - **Density against charge.** The 256-cycle density of one run at +0.3 of full scale first read
   1.55% of full scale above what vp called for. Corrected by the charge left on Cint at the window
   ends, the same runs read within 0.24% of full scale at -0.6 to +0.3 of full scale, so the
