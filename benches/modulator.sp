@@ -39,13 +39,21 @@ xdut vdd 0 iin range clk rst_n vcm vdac_lo vdac_hi dout channel
 * count starts at the first rising crossing after 5 us.
 .ic v(xdut.vi)=0.45 v(xdut.xintegrator.vx)=0.45
 
+* TRANSIMPEDANCE OF THIS CORNER
+* Two DC points at half of full scale ahead of the transient. The density error is converted to
+* input current with this value, because the nominal one reads 1.67 times too small at fast.
+.dc iin {-0.5*full_scale_na*1e-9} {0.5001*full_scale_na*1e-9} {full_scale_na*1e-9}
+
 .save v(clk) v(xdut.vi) v(vcm) v(xdut.vp) v(dout)
-.tran 5n 300u 0 5n
+.tran 5n 275u 0 5n
 
 .control
 set wr_singlescale
 set wr_vecnames
 run
+setplot dc1
+wrdata modulator_transfer.dat v(xdut.vp)
+setplot tran1
 let vi = v(xdut.vi)
 let vp = v(xdut.vp)
 let clock = v(clk)

@@ -30,13 +30,11 @@ setplot noise2
 let input_pa_rms = inoise_total * 1e12
 print input_pa_rms
 
-* R1'S SHARE
-* The summary points of .noise keep each device's density, which shows the rhigh units making noise.
+* RESISTOR SHARE
+* The device densities of the summary points go to a file, and the post script sums the preamp's
+* rhigh units, which shows that the resistors make noise in this estimate.
 setplot noise1
-let r1_density = onoise_n.xpreamp.xr1_1.nr1^2 + onoise_n.xpreamp.xr1_2.nr1^2 + onoise_n.xpreamp.xr1_3.nr1^2 + onoise_n.xpreamp.xr1_4.nr1^2 + onoise_n.xpreamp.xr1_5.nr1^2 + onoise_n.xpreamp.xr1_6.nr1^2
-let r1_density = r1_density + onoise_n.xpreamp.xr1_7.nr1^2 + onoise_n.xpreamp.xr1_8.nr1^2 + onoise_n.xpreamp.xr1_9.nr1^2 + onoise_n.xpreamp.xr1_10.nr1^2 + onoise_n.xpreamp.xr1_11.nr1^2 + onoise_n.xpreamp.xr1_12.nr1^2
-let r1_density = r1_density + onoise_n.xpreamp.xr1_13.nr1^2 + onoise_n.xpreamp.xr1_14.nr1^2 + onoise_n.xpreamp.xr1_15.nr1^2 + onoise_n.xpreamp.xr1_16.nr1^2 + onoise_n.xpreamp.xr1_17.nr1^2 + onoise_n.xpreamp.xr1_18.nr1^2
-let r1_share_pct = 100 * mean(r1_density / onoise_spectrum^2)
-print r1_share_pct
+set filetype=ascii
+write noise_devices.raw
 .endc
 .end

@@ -11,6 +11,7 @@ xamplifier vdd vss vbp vcm sense vp opamp_preamp
 * T-NETWORK
 * Every leg is built from one rhigh unit strip (w=0.5u, unit_length, about 258 kOhm) so that the
 * legs keep their ratios over corners. unit_length sets the transimpedance, and was chosen by simulation.
+* layout/preamp.py reads unit_length from the .param line above and draws every unit strip at that length.
 xr1_1 iin r1_1 vss rhigh w=0.5u l={unit_length}  ; R1, 18 units, 4.6 MOhm
 xr1_2 r1_1 r1_2 vss rhigh w=0.5u l={unit_length}
 xr1_3 r1_2 r1_3 vss rhigh w=0.5u l={unit_length}
@@ -66,8 +67,4 @@ xrange_inverter_n range_n range vss vss sg13_lv_nmos w=0.5u l=0.13u
 
 * FEEDBACK CAPACITOR
 xfeedback iin vp cap_cmim w=23u l=23u   ; 0.8 pF, top plate on the input node; pole 2 kHz at 100 MOhm
-
-* WIRE LOADS
-xwire_input iin vss cparasitic c=20f
-xwire_output vp vss cparasitic c=20f
 .ends preamp

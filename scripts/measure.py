@@ -53,6 +53,33 @@ def column(columns, name):
     return columns[name.lower()]
 
 
+def read_ascii_raw(path):
+    """Real vectors of the first plot of an ngspice raw file written with filetype=ascii."""
+    try:
+        with open(path) as stream:
+            lines = stream.read().splitlines()
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error.strerror}") from None
+    try:
+        header = {line.split(":", 1)[0]: line.split(":", 1)[1].strip() for line in lines if ":" in line and not line.startswith("\t")}
+        count, points = int(header["No. Variables"]), int(header["No. Points"])
+        start = lines.index("Variables:") + 1
+        names = [lines[start + index].split()[1] for index in range(count)]
+        values = lines.index("Values:") + 1
+        words = " ".join(lines[values:]).split()
+    except (KeyError, ValueError, IndexError):
+        raise MeasureError(f"{path} is not an ascii raw file") from None
+    if count < 1 or points < 1 or len(words) != points * (count + 1):
+        raise MeasureError(f"{path} holds {len(words)} numbers, not {points} points of {count} vectors")
+    try:
+        table = np.array([float(word.split(",")[0]) for word in words]).reshape(points, count + 1)
+    except ValueError:
+        raise MeasureError(f"{path} has a value that is not a number") from None
+    if not np.all(np.isfinite(table)):
+        raise MeasureError(f"{path} holds a value that is not finite")
+    return {name.lower(): table[:, index + 1] for index, name in enumerate(names)}
+
+
 # CROSSINGS
 
 def crossings(time, signal, level, rising=True):
@@ -153,6 +180,22 @@ def window_mean(time, signal, start, stop):
     return float(np.trapezoid(signal[inside], time[inside]) / (time[inside][-1] - time[inside][0]))
 
 
+def transimpedance(inputs, outputs):
+    """Ohms of the preamp from a DC sweep: the fall of the output between the end points over
+    the rise of the input. Positive input current lowers vp, so a sound preamp reads positive."""
+    inputs, outputs = np.asarray(inputs, float).real, np.asarray(outputs, float).real
+    if inputs.size < 2 or inputs.size != outputs.size:
+        raise MeasureError("the transimpedance needs two or more pairs of input and output")
+    order = np.argsort(inputs)
+    inputs, outputs = inputs[order], outputs[order]
+    if inputs[-1] <= inputs[0]:
+        raise MeasureError("the input does not move between the end points")
+    ohms = (outputs[0] - outputs[-1]) / (inputs[-1] - inputs[0])
+    if not ohms > 0:
+        raise MeasureError(f"the output rises with the input current ({ohms:.4g} Ohm)")
+    return float(ohms)
+
+
 def density_error_pct(measured, rest, vp_mean, span, full_scale_volts):
     """Ones density against the density that vp calls for, in % of full scale.
 
@@ -161,6 +204,22 @@ def density_error_pct(measured, rest, vp_mean, span, full_scale_volts):
     """
     expected = 0.5 + (rest - vp_mean) / span
     return (measured - expected) * span / full_scale_volts * 100, expected
+
+
+# NOISE
+
+def noise_share_pct(vectors, within, suffix, total="onoise_spectrum"):
+    """Mean over frequency of the output noise power of the devices whose names hold within and end
+    in suffix, in % of the total output noise power."""
+    if total not in vectors:
+        raise MeasureError(f"no vector {total}")
+    chosen = [name for name in vectors if name.startswith("onoise_") and within in name and name.endswith(suffix)]
+    if not chosen:
+        raise MeasureError(f"no device noise vector holds {within} and ends in {suffix}")
+    power = sum(vectors[name] ** 2 for name in chosen)
+    if np.any(vectors[total] <= 0):
+        raise MeasureError("the total output noise is not positive")
+    return float(100 * np.mean(power / vectors[total] ** 2)), len(chosen)
 
 
 # COMMAND LINE
@@ -181,10 +240,25 @@ def main(argv=None):
     bits.add_argument("--vdd", type=float, required=True)
     bits.add_argument("--shift", type=float, required=True, help="designed rest-level shift of vp over vcm, V")
     bits.add_argument("--span", type=float, required=True, help="change of vp from all zeros to all ones, V")
-    bits.add_argument("--full-scale-volts", type=float, required=True, help="vp change at full-scale current, V")
+    bits.add_argument("--transfer", required=True, help="DC sweep of the same deck: input current, vp")
+    bits.add_argument("--full-scale", type=float, required=True, help="full-scale input current, A")
     bits.add_argument("--after", type=float, default=0.0, help="seconds to let pass before the window")
     bits.add_argument("--cycles", type=int, default=256)
+    share = commands.add_parser("noise-share", help="ascii raw file of the device noise densities")
+    share.add_argument("file")
+    share.add_argument("--within", required=True, help="part of the device names, such as xpreamp")
+    share.add_argument("--suffix", required=True, help="end of the device names, such as .nr1 for rhigh")
     arguments = parser.parse_args(argv)
+
+    if arguments.command == "noise-share":
+        try:
+            percent, devices = noise_share_pct(read_ascii_raw(arguments.file), arguments.within.lower(), arguments.suffix.lower())
+        except MeasureError as error:
+            print(f"measure.py: {error}", file=sys.stderr)
+            return 1
+        print(f"noise_share_pct = {percent:.6g}")
+        print(f"noise_devices = {devices}")
+        return 0
 
     try:
         columns = read_wrdata(arguments.file)
@@ -212,7 +286,13 @@ def main(argv=None):
             ones = density(time, dout, arguments.vdd / 2, edges)
             rest = window_mean(time, reference, edges[0], edges[-1]) + arguments.shift
             vp_mean = window_mean(time, vp, edges[0], edges[-1])
-            error, expected = density_error_pct(ones, rest, vp_mean, arguments.span, arguments.full_scale_volts)
+            sweep = read_wrdata(arguments.transfer)
+            sweep_names = list(sweep)
+            if len(sweep_names) < 2:
+                raise MeasureError("the transfer sweep needs input and output")
+            ohms = transimpedance(sweep[sweep_names[0]], sweep[sweep_names[1]])
+            error, expected = density_error_pct(ones, rest, vp_mean, arguments.span, ohms * arguments.full_scale)
+            print(f"transimpedance_mohm = {ohms / 1e6:.6g}")
             print(f"density = {ones:.6g}")
             print(f"expected_density = {expected:.6g}")
             print(f"vp_mean = {vp_mean:.6g}")

@@ -7,13 +7,13 @@ import subprocess
 import sys
 
 SPAN = 1.02        # vp change from all zeros to all ones, V
-NOMINAL = {3: 100e6, 30: 10e6}
+RANGES = (3, 30)
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--config", required=True)
-    parser.add_argument("--range-na", type=int, choices=sorted(NOMINAL), default=3)
+    parser.add_argument("--range-na", type=int, choices=RANGES, default=3)
     parser.add_argument("--input-na", type=float, required=True)
     arguments = parser.parse_args()
 
@@ -25,13 +25,14 @@ def main():
     done = subprocess.run(command, capture_output=True, text=True)
     print(done.stdout, end="")
     found = re.search(r"\bdensity=([-+0-9.eE]+)", done.stdout)
-    if not found:
+    ohms = re.search(r"\btransimpedance_mohm=([-+0-9.eE]+)", done.stdout)
+    if not found or not ohms:
         print(done.stderr, end="", file=sys.stderr)
-        print("run_channel.py: the run printed no density", file=sys.stderr)
+        print("run_channel.py: the run printed no density or no transimpedance", file=sys.stderr)
         return 1
     ones = float(found[1])
     # Mid-scale sits at the preamp's rest level, so the read-back current includes the channel's offset.
-    reading = (ones - 0.5) * SPAN / NOMINAL[arguments.range_na]
+    reading = (ones - 0.5) * SPAN / (float(ohms[1]) * 1e6)
     print(f"ones density = {ones:.4f}")
     print(f"input read back = {reading * 1e9:.4f} nA (applied {arguments.input_na:g} nA)")
     return 0

@@ -200,19 +200,126 @@ def test_density_error_sign_follows_vp():
     assert low == pytest.approx(0.2 * 1.02 / 0.3 * 100)
 
 
+def transfer_sweep(path, ohms, full_scale=3e-9, rest=0.525):
+    inputs = np.array([-0.5, 0.5]) * full_scale
+    write(path, ["i(iin)", "vp"], np.column_stack([inputs, rest - ohms * inputs]))
+
+
+def density_values(done):
+    assert done.returncode == 0, done.stderr
+    return {name: float(value) for name, value in (line.split(" = ") for line in done.stdout.strip().split("\n"))}
+
+
 def test_density_command_line(tmp_path):
     time, clock, vi, vcm, vp, dout = modulator_record([1, 1, 0, 0], vp=0.52)
     path = tmp_path / "modulator.dat"
     write(path, ["time", "clock", "vi", "reference", "vp", "bits"], np.column_stack([time, clock, vi, vcm, vp, dout]))
-    done = run("density", path, "--vdd", 1.2, "--shift", 0.07, "--span", 1.02, "--full-scale-volts", 0.3)
-    assert done.returncode == 0, done.stderr
-    values = dict(line.split(" = ") for line in done.stdout.strip().split("\n"))
-    assert float(values["density"]) == pytest.approx(0.5)
-    assert float(values["density_error_pct"]) == pytest.approx(0, abs=1e-6)
+    transfer_sweep(tmp_path / "transfer.dat", 100e6)
+    done = run("density", path, "--vdd", 1.2, "--shift", 0.07, "--span", 1.02, "--transfer", tmp_path / "transfer.dat", "--full-scale", 3e-9)
+    values = density_values(done)
+    assert values["density"] == pytest.approx(0.5)
+    assert values["density_error_pct"] == pytest.approx(0, abs=1e-6)
+    assert values["transimpedance_mohm"] == pytest.approx(100)
+
+
+@pytest.mark.parametrize("ohms", [60e6, 140e6])
+def test_density_error_uses_the_measured_transimpedance(tmp_path, ohms):
+    # A density of 0.75 where vp calls for 0.5 is 0.255 V of vp. At 60 MOhm that is 141.7% of 3 nA,
+    # at 140 MOhm 60.7%; the nominal 100 MOhm would read 85% in both cases.
+    time, clock, vi, vcm, vp, dout = modulator_record([1, 1, 1, 0], vp=0.52)
+    path = tmp_path / "modulator.dat"
+    write(path, ["time", "clock", "vi", "reference", "vp", "bits"], np.column_stack([time, clock, vi, vcm, vp, dout]))
+    transfer_sweep(tmp_path / "transfer.dat", ohms)
+    done = run("density", path, "--vdd", 1.2, "--shift", 0.07, "--span", 1.02, "--transfer", tmp_path / "transfer.dat", "--full-scale", 3e-9)
+    values = density_values(done)
+    assert values["density_error_pct"] == pytest.approx(0.25 * 1.02 / (ohms * 3e-9) * 100, rel=1e-5)
+
+
+def test_transimpedance_known_answer_in_either_order():
+    inputs = np.array([-1.5e-9, 0.0, 1.5e-9])
+    outputs = 0.525 - 96.1e6 * inputs
+    assert measure.transimpedance(inputs, outputs) == pytest.approx(96.1e6)
+    assert measure.transimpedance(inputs[::-1], outputs[::-1]) == pytest.approx(96.1e6)
+
+
+def test_transimpedance_of_a_swapped_sign_fails():
+    inputs = np.array([-1.5e-9, 1.5e-9])
+    with pytest.raises(measure.MeasureError):
+        measure.transimpedance(inputs, 0.525 + 96.1e6 * inputs)
+
+
+@pytest.mark.parametrize("text", [None, "", "i(iin) vp\n1e-9 0.4\n", "i(iin) vp\n-1e-9 0.6\n1e-9 x\n"])
+def test_density_command_line_needs_its_transfer_sweep(tmp_path, text):
+    time, clock, vi, vcm, vp, dout = modulator_record([1, 1, 0, 0], vp=0.52)
+    path = tmp_path / "modulator.dat"
+    write(path, ["time", "clock", "vi", "reference", "vp", "bits"], np.column_stack([time, clock, vi, vcm, vp, dout]))
+    sweep = tmp_path / "transfer.dat"
+    if text is not None:
+        sweep.write_text(text)
+    done = run("density", path, "--vdd", 1.2, "--shift", 0.07, "--span", 1.02, "--transfer", sweep, "--full-scale", 3e-9)
+    assert done.returncode != 0 and "density_error_pct" not in done.stdout
 
 
 def test_density_command_line_needs_its_columns(tmp_path):
     path = tmp_path / "modulator.dat"
     write(path, ["time", "clk", "vi"], [[0, 0, 0], [1, 1, 1], [2, 0, 1]])
-    done = run("density", path, "--vdd", 1.2, "--shift", 0.07, "--span", 1.02, "--full-scale-volts", 0.3)
+    transfer_sweep(tmp_path / "transfer.dat", 100e6)
+    done = run("density", path, "--vdd", 1.2, "--shift", 0.07, "--span", 1.02, "--transfer", tmp_path / "transfer.dat", "--full-scale", 3e-9)
     assert done.returncode != 0 and "density_error_pct" not in done.stdout
+
+
+# NOISE SHARE
+
+def write_raw(path, vectors, points):
+    names = list(vectors)
+    lines = ["Title: noise", "Plotname: Noise Spectral Density Curves", "Flags: real",
+             f"No. Variables: {len(names)}", f"No. Points: {points}", "Variables:"]
+    lines += [f"\t{index}\t{name}\tnoise" for index, name in enumerate(names)]
+    lines.append("Values:")
+    for point in range(points):
+        lines.append(f" {point}\t{vectors[names[0]][point]:.12e}")
+        lines += [f"\t{vectors[name][point]:.12e}" for name in names[1:]]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def noise_vectors():
+    frequency = np.array([10.0, 100.0, 1000.0])
+    resistor = np.array([3e-6, 3e-6, 3e-6])
+    other = np.array([4e-6, 4e-6, 4e-6])
+    return {"frequency": frequency, "onoise_spectrum": np.hypot(resistor * np.sqrt(2), other),
+            "onoise_n.xpreamp.x1.nr1": resistor, "onoise_n.xpreamp.x2.nr1": resistor,
+            "onoise_n.xpreamp.x3.nsg13_lv_pmos": other, "onoise_n.xintegrator.x4.nr1": 10 * resistor}
+
+
+def test_noise_share_known_answer(tmp_path):
+    # Two resistors of 3 uV/rtHz and one device of 4 uV/rtHz: 18 of 34 units of power, 52.9%.
+    path = tmp_path / "noise.raw"
+    write_raw(path, noise_vectors(), 3)
+    done = run("noise-share", path, "--within", "xpreamp", "--suffix", ".nr1")
+    assert done.returncode == 0, done.stderr
+    values = dict(line.split(" = ") for line in done.stdout.strip().split("\n"))
+    assert float(values["noise_share_pct"]) == pytest.approx(100 * 18 / 34, rel=1e-6)
+    assert values["noise_devices"] == "2"
+
+
+def test_noise_share_needs_its_devices(tmp_path):
+    path = tmp_path / "noise.raw"
+    write_raw(path, noise_vectors(), 3)
+    done = run("noise-share", path, "--within", "xbias", "--suffix", ".nr1")
+    assert done.returncode != 0 and "noise_share_pct" not in done.stdout
+
+
+@pytest.mark.parametrize("cut", ["", "Values:", "points"])
+def test_garbled_raw_file_fails(tmp_path, cut):
+    path = tmp_path / "noise.raw"
+    write_raw(path, noise_vectors(), 3)
+    text = path.read_text()
+    if cut == "points":
+        text = text.rsplit("\n", 3)[0] + "\n"
+    elif cut:
+        text = text.replace(cut, "")
+    else:
+        text = ""
+    path.write_text(text)
+    done = run("noise-share", path, "--within", "xpreamp", "--suffix", ".nr1")
+    assert done.returncode != 0 and "noise_share_pct" not in done.stdout
