@@ -45,9 +45,36 @@ Preamp network
   ranges. The unit length was first set to 85.4 um from a typical run, then to 82.4 um from runs
   at slow and fast, and to 82.37 um with the folded A1, which puts the worst edges (+39.79% slow
   and -39.91% fast) at the same margin of 0.146% in ratio (transimpedance bench, schematic).
+- **Unit length on the extracted preamp.** Magic extracts all 41 unit strips of the drawn array
+  at l = 82.37 um and w = 0.5 um, equal to the schematic. On the extracted preamp
+  (``signoff sim`` of transimpedance at slow and fast) 82.365 um, 82.37 um and 82.375 um leave
+  0.147%, 0.147% and 0.141% at the worse edge. Equal margins would need 82.3675 um, which is off the
+  5 nm grid, so 82.37 um stays.
 - **Loop probe.** A loop-gain probe needs a break that no bench element can make on the input
   node, so A1's inverting input is brought out as its own port (sense). The channel joins it to
   iin at the pin, and closed_loop puts the probe between them, where it drives a gate.
+
+Preamp layout
+-------------
+
+layout/preamp.py draws the preamp core with gdstk: transistor rows with one Metal2 track per net
+and a Metal3 bus line per net, the 41 rhigh strips of the network and tap divider in one array with
+a dummy strip at each end, Cf as one cap_cmim with its top plate on iin, and the range switch
+under R3b. signoff/preamp.toml passes DRC and LVS on it (66,300 um2, 1.39 pF of extracted wiring
+in all, 4.6 fF from iin to vss).
+
+- **Dummies in LVS.** The first dummy fingers shared a diffusion with a drain and had their gate on
+  a rail, and LVS counted them as devices, because it drops only a device whose three terminals
+  share one net. Each dummy is now an island of its own with gate and both ends on vss, vdd or
+  tail. Tying the gate to the drain instead would have put about 240 um2 of gate on fold_n.
+- **TopMetal1 width.** The iin strap overhung the edge of Cf's top plate by 0.28 um and left a
+  sliver narrower than TM1.a allows. Cf is now placed so that the strap lies within the plate.
+- **Sink row.** The long sinks in one ABBA row made a strip of 292 um and an area of 88,400 um2.
+  Two crossed rows (AB over BA) keep the common centroid in 66,300 um2.
+- **Noise bench on the extracted netlist.** The extraction renames the strips, so the noise
+  testbench no longer names R1's units. It now writes the summary densities of every device and
+  sums the preamp's rhigh units in scripts/measure.py, which gives 48.5% of the output noise at
+  typical.
 
 Integrator
 ----------
@@ -98,19 +125,47 @@ Bias
 - **ngspice.** A ``.param`` named ``ln`` breaks the PSP model expressions, because it collides
   with the ``ln()`` function.
 
+Corner crossings
+----------------
+
+``make crossings`` ran each block's shortest testbenches at five crossings (doc/corner_crossings.rst,
+extracted preamp). Every block works at every crossing, and one figure misses.
+
+- **Transimpedance at ss with bcs passives, hot.** At ss MOS, bcs rhigh, 1.08 V and 105 C the
+  3 nA range reads -40.07%, 0.14% lower than at ff with the same passives, while the 30 nA range
+  differs by only 0.01%. A loss that grows with the noise gain suggests A1's DC gain at that
+  crossing, which would be about 83 dB if it were the whole cause (the window needs 86 dB). A1's
+  open-loop gain was not measured there. A range switch of twice the width (a scratch schematic
+  run) gained only 0.02%. The case is not mended yet and is listed in signoff/pending.
+
 Channel transients
 ------------------
 
-- **Timestep too small.** With the second-order gear method, five of eight 150 us channel
-  transients at typical stopped with "timestep too small", mostly about 30 ns after a rising clock
-  edge, while the SR latch flipped. The failures moved with any change of the netlist or options,
-  so they were numerical. Buffering the latch inputs (tried, not kept) cut them to three of
-  eight, and rshunt or itl4 did not help. First-order gear (backward Euler, maxord=1) ran all eight
-  and the 28 channel runs of the first whole sign-off, at about 3.5 times the run time, so the
-  configuration sets it for every bench. That sign-off took 76 minutes on 8 cores, well over the
-  30 minutes that CI aims at. trtol=1 and rshunt=1e13 stay in the options from earlier attempts
-  at the same failure, and the comparator's 1 fF wire loads went in at the same time; none of
-  them stopped the failures, and no run has tested whether the options can go.
+- **Timestep too small at the flip-flop.** With looser options than those in use, the channel
+  transients stopped with "Timestep too small" at a step near 1e-19 s, at slow mostly exactly at a
+  rising clock edge. It is not the comparator. A deck of the retiming flip-flop, its clock inverter
+  and the DAC's gates alone stops in the same way at ss and -40 C, also with D held at 0, and the
+  channel runs when the flip-flop is held in reset or replaced by inverters. With ``set ngdebug``
+  ngspice reports "non-convergence, node ... is nan". A scratch build of the kit's PSP 103 source
+  with a print of |Vds| showed Newton iterates of 2 V to 18 V on the flip-flop's devices at the
+  clock edges, where its internal nodes (under 1 fF, some bootstrapped 0.22 V above vdd or 0.36 V
+  below ground between edges) switch in tens of ps. The kit's PSP has no iteration limiting, unlike
+  ngspice's own MOS models, so an occasional iterate gives NaN, and ngspice starts every retry of a
+  shorter step from that iterate, so the run ends whatever the step. In scratch copies of the model
+  cards, the gate current off (swigate 0) in the flip-flop alone, or swjuncap 1 everywhere, removed
+  the failure.
+- **Options kept.** No change to the circuit that the specification allows removed the failure
+  (doc/attempts/channel_transient_cost.rst lists the runs). The configuration keeps first-order gear
+  with reltol 1e-4, trtol 1 and rshunt 1e13, and the channel decks a 5 ns maximum step, which keeps
+  each step through the flip-flop's edges short. These ran all 28 channel transients of the first
+  sign-off and the four reproduction runs without a failure, at about 920 time points per clock
+  cycle.
+  No run has shown whether rshunt can go. The channel transients now stop at 275 us, which is
+  enough for the preset, the first crossing and 256 cycles.
+- **Density error in input current.** The modulator bench converted its density error to % of
+  full scale with the nominal transimpedance, which reads 1.67 times too small at fast, where Z is
+  0.6 of nominal. A two-point DC sweep of the same deck at half of full scale now measures the
+  transimpedance of the corner ahead of the transient, and scripts/measure.py converts with it.
 - **Density against charge.** The 256-cycle density of one run at +0.3 of full scale first read
   1.55% of full scale above what vp called for. Corrected by the charge left on Cint at the window
   ends, the same runs read within 0.24% of full scale at -0.6 to +0.3 of full scale, so the

@@ -2,7 +2,8 @@ Design review
 =============
 
 The plan was reviewed before design work by reading and calculation, and the cases below were
-found. A later reading of the plan added R1. Each row names the run or test that covers it; a row
+found. A later reading of the plan added R1, the review of the first landing added L1 to L5, and
+the review of the plan's layout part added M2 and M3. Each row names the run or test that covers it; a row
 whose run does not pass yet says so and is listed in signoff/pending.
 
 .. list-table::
@@ -67,11 +68,59 @@ whose run does not pass yet says so and is listed in signoff/pending.
      - "Of full scale" was ambiguous for density figures.
      - low
      - Full scale is the input current. The density error is converted to input current with the
-       nominal transimpedance.
+       transimpedance measured in the same deck (L5).
      - tests/test_measure.py, density error in % of full scale
    * - R1
      - With Rin = Rdac the DAC balances only +/-0.30 V at vp, so above 2.1 nA at the slow corner
        the loop overloads and the top 29% of the range is lost.
      - high
      - Rin = 1.7 Rdac, so the DAC balances +/-0.51 V at vp. Roff and the density formula follow.
-     - conversion rows; a full-scale conversion at slow is listed as a pending row
+     - conversion rows; project row conversion_full_scale at slow, +/-1 of full scale
+   * - L1
+     - A 40 us channel transient took 36,754 time points, about 300 inside each 1 ns clock edge,
+       and CI took 76 minutes against the 30 it aims at.
+     - high
+     - Not fixed. The tight options are what keeps the flip-flop's Newton iterates finite (L2), and
+       no cheaper setting ran the reproduction deck without a failure. Listed in signoff/pending.
+     - .ci/run duration line; doc/attempts/channel_transient_cost.rst
+   * - L2
+     - With looser options, channel transients stop with "Timestep too small" at a clock edge or
+       at the comparator's decision.
+     - high
+     - Cause found in the retiming flip-flop, not in the comparator. The kit's PSP model has no
+       Newton limiting, and at the flip-flop's clock edges its iterates reach several volts on
+       its lightly loaded internal nodes; an occasional iterate gives NaN, from which ngspice cannot
+       recover. No circuit change inside the specification removed it, so the options stay
+       (design notes, channel transients).
+     - every channel transient of the sign-off at every corner; reproduction runs in the design
+       notes
+   * - L3
+     - No bench shows power-up, a range change while converting, or overload.
+     - medium
+     - Behaviour decks of the channel are built, with a make target outside CI. Their runs at slow
+       and fast are not recorded yet and are listed in signoff/pending.
+     - make behaviour (not run in full)
+   * - L4
+     - The transimpedance window is 0.146% wide in ratio at each end, so any difference between
+       Magic's extracted rhigh length and the schematic's moves Z out of it.
+     - medium
+     - The extracted strips equal the drawn and schematic length (82.37 um). The unit length was
+       checked on extracted runs at slow and fast, both ranges, and kept.
+     - transimpedance row on the extracted preamp, both ranges, every corner
+   * - L5
+     - Density errors converted with the nominal Z read 1.67 times too small at fast.
+     - medium
+     - The modulator deck measures Z of its own corner with a two-point DC sweep ahead of the
+       transient, and the density error is converted with it.
+     - conversion rows; tests/test_measure.py (measured transimpedance, swapped sign, missing sweep)
+   * - M2
+     - In a flat extracted preamp a probe at A1's output has no place to break the loop.
+     - high
+     - The probe stays at A1's inverting input. The drawn cell keeps sense and iin as two labelled
+       ports, joined only in channel.spice.
+     - closed_loop on the extracted preamp, both ranges, every corner
+   * - M3
+     - Trimming R1 to centre Z moves the two ranges apart inside a 0.29% window.
+     - high
+     - Z is centred with the common unit length, and whole-unit counts fix the ratio of 10.
+     - transimpedance row on the extracted preamp, both ranges

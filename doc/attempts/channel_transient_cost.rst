@@ -1,0 +1,75 @@
+Channel transient cost
+======================
+
+A 300 us channel transient at typical should take at most 60,000 accepted time points, so that
+CI fits in 30 minutes on 8 cores. The options that run every channel transient without a solver
+failure (first-order gear, reltol 1e-4, trtol 1, rshunt 1e13, 5 ns maximum step) take 36,754
+points for 40 us, about 275,000 for 300 us. Three attempts to cut this failed. The scratch decks and
+model copies of these attempts were kept outside the repository and are not committed.
+
+The failure mechanism is in the design notes (channel transients): at the retiming flip-flop's
+clock edges the kit's PSP model, which has no Newton limiting, lets iterates reach several volts on
+the flip-flop's internal nodes, an occasional iterate gives NaN, and ngspice cannot recover from it.
+
+Attempt 1: looser options on the channel
+----------------------------------------
+
+Second-order gear at reltol 1e-4 with a 100 ns maximum step takes about 12,300 points for 100 us
+(about 37,000 for 300 us). Of nine 100 us channel runs (typical, slow and fast, 3 nA range, -0.6, 0
+and +0.6 of full scale), four stopped with "Timestep too small": all three at slow, each exactly at
+a rising clock edge, and one at typical. With a two-inverter buffer on the comparator's outputs five
+of nine stopped. On the slow run that stops at 34.5 us, none of these let it finish: trap, first-order
+gear, trtol 1 (with first-order or second-order gear), itl4 100, gmin 1e-10, abstol 1e-10, vntol
+1e-5, rshunt 1e11 or 1e13, a 20 ns maximum step, 500 Ohm in the clock line, 20 fF on the comparator
+tail, and 5 fF of wire load on clk, clk_n, decision, dout and dout_n. A 5 ns maximum step with
+second-order gear let it finish (28,256 points for 100 us, over the budget), and so did the options
+in use (98,951 points for 100 us).
+
+Attempt 2: options on a reproduction deck
+-----------------------------------------
+
+A deck of the flip-flop, its clock inverter and the DAC's gates, with a random decision pattern,
+stops in the same way at ss and -40 C. Four patterns of 200 cycles each, at reltol 1e-4:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Options
+     - Runs that finished
+   * - gear 2, 100 ns maximum step
+     - 0 of 4
+   * - gear 2, 5 ns maximum step
+     - 2 of 2
+   * - gear 2, 1 ns maximum step
+     - 1 of 2
+   * - gear 2 with trtol 1, chgtol 1e-17, itl4 200, reltol 1e-5 or newtrunc, 100 ns
+     - 0 of 2 or 0 of 4 each
+   * - trap, 100 ns or 5 ns maximum step
+     - 0 of 2, 1 of 4
+   * - first-order gear, 100 ns maximum step
+     - 0 of 2
+   * - first-order gear, 5 ns maximum step
+     - 2 of 4 stopped, the other two were ended unfinished
+   * - first-order gear, trtol 1, rshunt 1e13, 5 ns maximum step (the options in use)
+     - 4 of 4
+   * - gear 2 with KLU, 100 ns
+     - 0 of 4
+
+Attempt 3: the netlist around the flip-flop
+-------------------------------------------
+
+With second-order gear and a 100 ns maximum step on the same deck: the kit's flip-flop and
+inverter from their extracted layouts finished 2 of 4 runs, and 0 of 4 with 3 fF on each output
+wire; an ideal 1 ns clock in place of the inverter, 2 of 4; 50 fF on the flip-flop's clock, 3 of 4;
+sg13g2_dfrbp_2, or sg13g2_dfrbpq_1 with an inverter for q_n, 0 of 2; inverter buffers between the
+flip-flop and the DAC, 0 of 2. A kit latch (sg13g2_dllr_1) in place of the flip-flop finished 4 of 4
+on the deck but stopped at 1.5 us in the slow channel run. In scratch copies of the model cards,
+switching off the gate current (swigate 0) in the flip-flop's devices alone, or the full junction
+geometry (swjuncap 1) in every device, made every run finish (2 of 2 each). The project cannot do
+that with the kit's models.
+
+Best figure
+-----------
+
+About 275,000 points for a 300 us channel transient at typical, and a CI duration over 30 minutes.
+The item stays listed in signoff/pending.
