@@ -7,10 +7,10 @@ NAME ?= modulator
 RANGE ?= 3
 IIN ?= 1
 
-.PHONY: run test pytest signoff pending bench comparator layout layout-plot crossings clean
+.PHONY: run test pytest signoff pending bench comparator layout layout-plot crossings behaviour clean
 
 # Converts a DC input of IIN nA on the RANGE nA range with the transistor channel at typical.
-run: layout
+run:
 	$(PYTHON) scripts/run_channel.py --config $(CONFIG) --range-na $(RANGE) --input-na $(IIN)
 
 # Both configurations run whatever the other's verdict; the pending list is printed at the end,
@@ -31,7 +31,7 @@ pending:
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
-bench: layout
+bench:
 	signoff sim $(CONFIG) $(NAME) --corner $(CORNER)
 
 comparator:
@@ -49,6 +49,10 @@ crossings: layout
 	@status=0; signoff run crossings/cosmo_faraday_crossings.toml -j 2 --out build/crossings || status=$$?; \
 	$(PYTHON) scripts/crossing_table.py build/crossings --config crossings/cosmo_faraday_crossings.toml --out doc/corner_crossings.rst || status=$$?; \
 	exit $$status
+
+# Power-up, range change and overload of the channel at slow and fast, about 4.5 hours on 2 cores.
+behaviour:
+	signoff run behaviour/cosmo_faraday_behaviour.toml -j 2 --out build/behaviour
 
 clean:
 	rm -rf build spec

@@ -61,7 +61,17 @@ layout/preamp.py draws the preamp core with gdstk: transistor rows with one Meta
 and a Metal3 bus line per net, the 41 rhigh strips of the network and tap divider in one array with
 a dummy strip at each end, Cf as one cap_cmim with its top plate on iin, and the range switch
 under R3b. signoff/preamp.toml passes DRC and LVS on it (66,300 um2, 1.39 pF of extracted wiring
-in all, 4.6 fF from iin to vss).
+in all, 4.6 fF from iin to vss), and judges transimpedance, bandwidth, phase margin and
+nonlinearity on the extracted netlist at every corner, both ranges.
+
+- **Extracted preamp in the channel configuration.** With the preamp's layout key in
+  signoff/cosmo_faraday.toml every bench simulated the extracted netlist, but a 10 us channel
+  transient then took 100 s against 68 s with the schematic (``signoff sim`` at typical, two runs
+  side by side). Under the flip-flop's solver options (channel transients below) that took CI past
+  its time limit, so the channel configuration keeps the schematic preamp, which has no estimated
+  wire loads since the layout exists. The extraction shows 4.6 fF from iin to vss and 2.0 fF to
+  vp, below the 20 fF that the schematic used to carry. This stays listed in signoff/pending until
+  the channel transients are cheaper.
 
 - **Dummies in LVS.** The first dummy fingers shared a diffusion with a drain and had their gate on
   a rail, and LVS counted them as devices, because it drops only a device whose three terminals
@@ -137,6 +147,22 @@ extracted preamp). Every block works at every crossing, and one figure misses.
   crossing, which would be about 83 dB if it were the whole cause (the window needs 86 dB). A1's
   open-loop gain was not measured there. A range switch of twice the width (a scratch schematic
   run) gained only 0.02%. The case is not mended yet and is listed in signoff/pending.
+
+Channel behaviour
+-----------------
+
+benches/powerup.sp, benches/range_change.sp and benches/overload.sp take the channel through a supply
+ramp with rst_n held for four edges, a range change while converting 0.9 nA, and 12 nA for 50 us
+on the 3 nA range. scripts/recovery.py reads the time from the end of the event to the end of the
+first 256-cycle window whose density lies within 3% of full scale of what its mean vp calls for.
+``make behaviour`` runs them at slow and fast, about 4.5 hours on 2 cores, and that has not been
+done yet. Two trials at typical (full length, the solver options in use, extracted preamp) ran
+without a solver failure:
+
+- overload: 256.5 us, the first window after the event is already right (1.29%);
+- power-up (460 us of the 560 us deck): 352.2 us. The first right window starts at 110.5 us while vp
+  is still on its upper rail, where the clipping and the loop's lag cancel, so this figure reads
+  early. A stricter reading would require every later window to be right too.
 
 Channel transients
 ------------------

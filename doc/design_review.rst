@@ -98,15 +98,17 @@ whose run does not pass yet says so and is listed in signoff/pending.
      - No bench shows power-up, a range change while converting, or overload.
      - medium
      - Behaviour decks of the channel are built, with a make target outside CI. Their runs at slow
-       and fast are not recorded yet and are listed in signoff/pending.
-     - make behaviour (not run in full)
+       and fast are not recorded yet and are listed in signoff/pending. Typical trials of
+       power-up and overload ran without a solver failure.
+     - make behaviour (not run at slow and fast); tests/test_recovery.py
    * - L4
      - The transimpedance window is 0.146% wide in ratio at each end, so any difference between
        Magic's extracted rhigh length and the schematic's moves Z out of it.
      - medium
      - The extracted strips equal the drawn and schematic length (82.37 um). The unit length was
        checked on extracted runs at slow and fast, both ranges, and kept.
-     - transimpedance row on the extracted preamp, both ranges, every corner
+     - transimpedance row of signoff/preamp.toml on the extracted preamp, both ranges, every
+       corner
    * - L5
      - Density errors converted with the nominal Z read 1.67 times too small at fast.
      - medium
@@ -118,9 +120,10 @@ whose run does not pass yet says so and is listed in signoff/pending.
      - high
      - The probe stays at A1's inverting input. The drawn cell keeps sense and iin as two labelled
        ports, joined only in channel.spice.
-     - closed_loop on the extracted preamp, both ranges, every corner
+     - bandwidth and phase_margin rows of signoff/preamp.toml on the extracted preamp, both
+       ranges, every corner
    * - M3
      - Trimming R1 to centre Z moves the two ranges apart inside a 0.29% window.
      - high
      - Z is centred with the common unit length, and whole-unit counts fix the ratio of 10.
-     - transimpedance row on the extracted preamp, both ranges
+     - transimpedance row of signoff/preamp.toml on the extracted preamp, both ranges
