@@ -44,6 +44,9 @@ xdut vdd 0 iin range clk rst_n vcm vdac_lo vdac_hi dout channel
 * input current with this value, because the nominal one reads 1.67 times too small at fast.
 .dc iin {-0.5*full_scale_na*1e-9} {0.5001*full_scale_na*1e-9} {full_scale_na*1e-9}
 
+* KLU factors this channel about 10% faster than the default solver. It is set here and not in the
+* configuration, because it breaks .noise.
+.option klu
 .save v(clk) v(xdut.vi) v(vcm) v(xdut.vp) v(dout)
 .tran 5n 275u 0 5n
 

@@ -33,6 +33,9 @@ xdut vdd 0 iin range clk rst_n vcm vdac_lo vdac_hi dout channel
 
 * Only the supply's own current is counted; the bench's references feed the resistor taps from vcm.
 .ic v(xdut.vi)=0.45 v(xdut.xintegrator.vx)=0.45
+* KLU factors this channel about 10% faster than the default solver. It is set here and not in the
+* configuration, because it breaks .noise.
+.option klu
 .save i(vsupply) v(dout)
 .tran 5n 60u 0 5n
 .meas tran current_ua avg par('-i(vsupply)*1e6') from=20u to=60u
