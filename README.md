@@ -17,32 +17,48 @@ cap_cmim, with a retiming flip-flop from sg13g2_stdcell.
  [ bias ]  beta multiplier with start-up, vbp to A1 and A2
 ```
 
+![Preamp core layout](doc/preamp_layout.png)
+
+The preamp core is drawn (layout/preamp.py, plotted by layout/plot_preamp.py): A1 in rows with its
+input pair in common centroid, the T-network and tap divider as one array of 41 equal rhigh strips,
+Cf with its top plate on iin, and the range switch under R3b. signoff/preamp.toml checks it with
+the kit's KLayout DRC and Magic/netgen LVS and judges the rows that the specification asks on
+extracted transistors on its extracted netlist. The channel configuration still simulates the
+preamp schematic, because the extracted netlist makes the channel transients too slow for CI. The
+other blocks are schematics with estimated wire loads.
+
 ## Results
 
-All figures below come from one `signoff run` of commit 1512acc in a clean clone (`.ci/run`, 76 minutes
-on 8 cores). Every block was simulated from its SPICE schematic with estimated wire loads; no
-layout is drawn yet, so nothing here is extracted. The noise figure is a `.noise` estimate of the
-preamp at its rest point. The verdict was SIGNOFF OPEN: every row that has a bench is met, and the
-rows of the model, the decimator and its flow are not built yet (signoff/pending).
+The figures below come from two runs in a clean clone. signoff/preamp.toml ran whole on commit
+8cfdcc2 and ended in SIGNOFF PASS. Its rows were simulated on the extracted preamp. The run of
+signoff/cosmo_faraday.toml on the same commit had not finished when this table was written, so it
+gave no verdict and no statistic. Its figures here are the ones its runs had printed by then,
+simulated on the schematics. Every channel run of that pre-check that ended ran to its end with no
+solver failure. Later commits set KLU in the two channel decks and add the behaviour decks, and were
+not run through CI here. The noise figure is a `.noise` estimate of the preamp at its rest point.
 
-| Row | Limit | Worst | Where |
-|---|---|---|---|
-| Transimpedance against nominal, each range | -40% to +40% | -39.91% | fast, 3 nA range |
-| -3 dB bandwidth with the 10 pF source | at least 1 kHz | 1292 Hz | slow, 3 nA range |
-| Preamp loop phase margin | at least 55 deg | 79.7 deg | fast, 30 nA range |
-| DC end-point nonlinearity, 11 inputs | at most 0.5% | 0.0036% | slow, 3 nA range |
-| Input-referred offset, 3 sigma about the mean, 40 samples | +/-750 pA | -359 pA | typical process, 1.08 V, 105 C |
-| Input-referred noise, 10 Hz to 1 kHz (.noise estimate) | at most 10 pA (6 pA stretch) | 2.40 pA | typical |
-| Supply current of the converting channel | at most 100 uA | 21.8 uA | typical, 1.2 V |
-| Integrator loop phase margin | at least 55 deg | 74.9 deg | fast |
-| Reference start-up, ramps of 1 us and 1 ms | at most 100 us | 0.75 us | slow, 1 us ramp |
-| Ones density against vp, 256 cycles, typical | at most 1.5% | 0.84% | 3 nA range, -0.3 of full scale |
-| Ones density against vp, 256 cycles, every corner | at most 3% | 1.36% | fast, 3 nA range, +0.6 of full scale |
-| Ones density at full scale, slow (project row) | at most 3% | 1.01% | 3 nA range, -1 of full scale |
-| SNDR, model agreement, decimator bench and reset, flow slack and routing | | not built | |
+| Row | Limit | Worst | Where | Netlist |
+|---|---|---|---|---|
+| Transimpedance against nominal, each range | -40% to +40% | -39.91% | fast, 3 nA range | extracted |
+| -3 dB bandwidth with the 10 pF source | at least 1 kHz | 1289 Hz | slow, 3 nA range | extracted |
+| Preamp loop phase margin | at least 55 deg | 77.5 deg | fast, 30 nA range | extracted |
+| DC end-point nonlinearity, 11 inputs | at most 0.5% | 0.0039% | fast, 30 nA range | extracted |
+| Input-referred noise, 10 Hz to 1 kHz (.noise estimate) | at most 10 pA (6 pA stretch) | 2.40 pA | typical | schematic |
+| Supply current of the converting channel | at most 100 uA | 21.8 uA | typical, 1.2 V | schematic |
+| Integrator loop phase margin | at least 55 deg | 74.9 deg | fast | schematic |
+| Reference start-up, ramps of 1 us and 1 ms | at most 100 us | 0.75 us | slow, 1 us ramp | schematic |
+| Ones density against vp, 256 cycles, typical | at most 1.5% | 0.88% | 3 nA range, -0.3 of full scale (8 of 10 runs) | schematic |
 
-The planted fault (the bias start-up device's gate on vdd) failed the start-up row in the same run,
-as it must.
+The pre-check had not reached the offset row, the channel runs at slow and fast, or the
+full-scale row when this table was written. In the last complete run (commit 1512acc, schematic
+preamp with estimated wire loads) they were met: offset -359 pA (3 sigma), ones density 1.36% at
+every corner and 1.01% at full scale. Those densities were converted with the nominal
+transimpedance, which reads up to 1.67 times too small at fast. The SNDR, model agreement,
+decimator bench and reset, and flow rows are not built yet (signoff/pending).
+
+In the pre-check the planted layout fault (one R3b strip drawn to vcm) failed LVS, as it must. The
+channel configuration's planted fault (the start-up device's gate on vdd) is checked at the end of
+its run, which the pre-check had not reached; in the last complete run it failed the start-up row.
 
 ## Ports
 
@@ -74,22 +90,27 @@ python3 -m venv .venv && .venv/bin/pip install -r requirements.txt && make run P
 python3 -m venv .venv && .venv/bin/pip install -r requirements.txt && PATH=$PWD/.venv/bin:$PATH make test
 ```
 
-`make run` converts a DC input of `IIN` nA on the `RANGE` nA range with the transistor channel at
-the typical corner and prints the ones density and the current read back from it (1 nA on the
-3 nA range read back as 0.9961 nA in a run of commit 1512acc, schematic). One such run takes about
-20 minutes, because the channel transients use first-order integration (doc/design_notes.rst). `make test` runs
-the measurement tests, then `signoff run signoff/cosmo_faraday.toml`, then prints `signoff/pending`.
-`make bench NAME=transimpedance CORNER=slow` runs one bench at one corner. CI runs `.ci/run`, which
-builds its own virtual environment, runs `make test`, fails on any test failure and on any verdict
-but SIGNOFF PASS or SIGNOFF OPEN, and prints its own duration.
+`make run` draws the preamp and converts a DC input of `IIN` nA on the `RANGE` nA range with the
+transistor channel at the typical corner, and prints the ones density and the current read back
+from it. One such run takes about half an hour, because the channel transients need tight
+solver options around the retiming flip-flop (doc/design_notes.rst, channel transients).
+`make test` runs the measurement tests, draws the preamp, then runs `signoff run` on
+signoff/preamp.toml and signoff/cosmo_faraday.toml, and prints `signoff/pending`.
+`make bench NAME=transimpedance CORNER=slow` runs one bench at one corner. `make crossings` runs each
+block's shortest benches at the corner crossings outside CI and writes doc/corner_crossings.rst, and
+`make behaviour` runs the power-up, range-change and overload decks of the channel outside CI. CI
+runs `.ci/run`, which builds its own virtual environment, runs `make test`, fails on any test
+failure and on any verdict but SIGNOFF PASS or SIGNOFF OPEN, and prints its own duration.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | circuits | one SPICE subcircuit per block, and channel.spice that joins them |
+| layout | the gdstk script of the preamp core and its plot script |
 | benches | ngspice decks, one per bench of the sign-off configuration |
 | scripts | measurement code used as post scripts of the benches, and the run helper |
-| signoff | the configuration, the locked limits and the pending list |
+| signoff | the configurations (channel and drawn preamp), the locked limits and the pending list |
+| crossings, behaviour | configurations run outside CI by make targets |
 | tests | pytest tests of the measurement code, planted faults |
-| doc | design review table and design notes |
+| doc | design review table, design notes, corner crossings, attempts on unmet items, layout plot |
