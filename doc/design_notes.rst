@@ -83,8 +83,8 @@ nonlinearity on the extracted netlist at every corner, both ranges.
   Two crossed rows (AB over BA) keep the common centroid in 66,300 um2.
 - **Noise bench on the extracted netlist.** The extraction renames the strips, so the noise
   testbench no longer names R1's units. It now writes the summary densities of every device and
-  sums the preamp's rhigh units in scripts/measure.py, which gives 48.5% of the output noise at
-  typical.
+  sums the preamp's rhigh units in scripts/measure.py. On the extracted preamp (``signoff sim`` of
+  the noise bench at typical, 44 units) they make 48.5% of the output noise.
 
 Integrator
 ----------
