@@ -54,6 +54,22 @@ stops in the same way at ss and -40 C. Four patterns of 200 cycles each, at relt
      - 4 of 4
    * - gear 2 with KLU, 100 ns
      - 0 of 4
+   * - gear 2, clock edges stepped in 10 or 20 parts, 100 ns or 50 ns
+     - 3 of 4, 5 of 8
+   * - gear 2, reltol 1e-5, clock edges in 20 parts, 50 ns
+     - 8 of 8, at about 340 points a cycle
+   * - gear 2, trtol 1, 20 ns, plain clock edges
+     - 7 of 8
+   * - gear 2, trtol 1, clock edges in 10 parts, 20 ns or 50 ns
+     - 8 of 8 each, at about 245 and 220 points a cycle
+   * - first-order gear, trtol 1, clock edges in 10 parts, 100 ns
+     - 8 of 8, at about 525 points a cycle
+
+The stepped edges are ten series pulse sources of a tenth of the swing, 0.1 ns apart, which give
+the same 1 ns ramp with a breakpoint every 0.1 ns. In the slow channel run, second-order gear with
+trtol 1, stepped edges and a 50 ns step stopped at 5.55 us, 48 ns after a rising edge, where the
+comparator's decision reaches the flip-flop's transparent master. The first-order setting with
+stepped edges was not run through the channel before the session's time ran out.
 
 Attempt 3: the netlist around the flip-flop
 -------------------------------------------
@@ -71,5 +87,6 @@ that with the kit's models.
 Best figure
 -----------
 
-About 275,000 points for a 300 us channel transient at typical, and a CI duration over 30 minutes.
-The item stays listed in signoff/pending.
+About 275,000 points for a 300 us channel transient at typical. In a clean-clone pre-check each
+275 us channel transient took about 37 minutes with eight side by side, so CI takes well over 30
+minutes. The item stays listed in signoff/pending.
