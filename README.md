@@ -48,8 +48,9 @@ not run through CI here. The noise figure is a `.noise` estimate of the preamp a
 | Integrator loop phase margin | at least 55 deg | 74.9 deg | fast | schematic |
 | Reference start-up, ramps of 1 us and 1 ms | at most 100 us | 0.75 us | slow, 1 us ramp | schematic |
 | Ones density against vp, 256 cycles, typical | at most 1.5% | 0.88% | 3 nA range, -0.3 of full scale (8 of 10 runs) | schematic |
+| Ones density against vp, 256 cycles, slow | at most 3% | 0.49% | 3 nA range, +0.6 of full scale (4 of 6 runs) | schematic |
 
-The pre-check had not reached the offset row, the channel runs at slow and fast, or the
+The pre-check had not reached the offset row, the channel runs at fast, two of six at slow, or the
 full-scale row when this table was written. In the last complete run (commit 1512acc, schematic
 preamp with estimated wire loads) they were met: offset -359 pA (3 sigma), ones density 1.36% at
 every corner and 1.01% at full scale. Those densities were converted with the nominal
