@@ -47,7 +47,7 @@ not run through CI here. The noise figure is a `.noise` estimate of the preamp a
 | Supply current of the converting channel | at most 100 uA | 21.8 uA | typical, 1.2 V | schematic |
 | Integrator loop phase margin | at least 55 deg | 74.9 deg | fast | schematic |
 | Reference start-up, ramps of 1 us and 1 ms | at most 100 us | 0.75 us | slow, 1 us ramp | schematic |
-| Ones density against vp, 256 cycles, typical | at most 1.5% | 0.88% | 3 nA range, -0.3 of full scale (8 of 10 runs) | schematic |
+| Ones density against vp, 256 cycles, typical | at most 1.5% | 0.88% | 3 nA range, -0.3 of full scale (9 of 10 runs) | schematic |
 | Ones density against vp, 256 cycles, slow | at most 3% | 0.49% | 3 nA range, +0.6 of full scale (4 of 6 runs) | schematic |
 
 The pre-check had not reached the offset row, the channel runs at fast, two of six at slow, or the
