@@ -88,16 +88,6 @@ def test_repeated_time_is_read(tmp_path):
     assert figures(done)["recovery_us"] == pytest.approx(56 + 256 + 0.475 - 20.225, abs=1e-6)
 
 
-def test_falling_time_fails(tmp_path):
-    record(tmp_path / "run.dat", settling(60))
-    transfer(tmp_path / "transfer.dat")
-    lines = (tmp_path / "run.dat").read_text().splitlines()
-    lines[2000], lines[2001] = lines[2001], lines[2000]
-    (tmp_path / "run.dat").write_text("\n".join(lines) + "\n")
-    done = run(tmp_path / "run.dat", tmp_path / "transfer.dat")
-    assert done.returncode != 0 and done.stdout == ""
-
-
 def test_event_is_the_latest_of_its_columns(tmp_path):
     record(tmp_path / "run.dat", lambda n: n % 2, late_us=30.225)
     transfer(tmp_path / "transfer.dat")
@@ -135,7 +125,7 @@ def test_missing_file_fails(tmp_path):
     assert done.returncode != 0 and done.stdout == ""
 
 
-@pytest.mark.parametrize("damage", ["row", "column", "header", "empty"])
+@pytest.mark.parametrize("damage", ["row", "column", "header", "order", "empty"])
 def test_garbled_file_fails(tmp_path, damage):
     record(tmp_path / "run.dat", lambda n: n % 2)
     transfer(tmp_path / "transfer.dat")
@@ -146,6 +136,8 @@ def test_garbled_file_fails(tmp_path, damage):
         lines[500] = " ".join(lines[500].split()[:-1])
     elif damage == "header":
         lines[0] = lines[0].replace("bits", "dout")
+    elif damage == "order":
+        lines[2000], lines[2001] = lines[2001], lines[2000]
     else:
         lines = []
     (tmp_path / "run.dat").write_text("\n".join(lines) + "\n")
