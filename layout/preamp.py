@@ -313,10 +313,10 @@ def build():
     ])
 
     # PMOS MIRROR AND DRIVER
-    # The mirror pair shares its source with a dummy at each end; the driver is ten mirror units.
+    # The mirror pair shares its source with a dummy at each end; the driver is sixteen mirror units.
     y = drawing.band(y, [
         seg("p", 0, 2, 6, ["mirror_drain", "vdd", "stage1_drain"], ["mirror", "mirror"], dummy="vdd"),
-        seg("p", 30, 2, 6, ["vp", "vdd"] * 5 + ["vp"], ["stage1"] * 10),
+        seg("p", 30, 2, 6, ["vp", "vdd"] * 8 + ["vp"], ["stage1"] * 16),
     ])
 
     # INPUT PAIR
