@@ -87,11 +87,12 @@ whose run does not pass yet says so and is listed in signoff/pending.
      - With looser options, channel transients stop with "Timestep too small" at a clock edge or
        at the comparator's decision.
      - high
-     - Cause found in the retiming flip-flop, not in the comparator. The kit's PSP model has no
-       Newton limiting, and at the flip-flop's clock edges its iterates reach several volts on
-       its lightly loaded internal nodes; an occasional iterate gives NaN, from which ngspice cannot
-       recover. No circuit change inside the specification removed it, so the options stay
-       (design notes, channel transients).
+     - Cause found in the retiming flip-flop. The kit's PSP model has no Newton limiting. At the
+       flip-flop's clock edges, and in the channel mostly at the comparator's decision while the
+       master is transparent, its iterates grow through its gates to over 1,000 V on a
+       lightly loaded internal node, and ngspice cannot recover from the NaN that follows. No
+       circuit change inside the specification removed it, so the options stay (design notes,
+       channel transients).
      - every channel transient of the sign-off at every corner; reproduction runs in the design
        notes
    * - L3

@@ -84,6 +84,49 @@ switching off the gate current (swigate 0) in the flip-flop's devices alone, or 
 geometry (swjuncap 1) in every device, made every run finish (2 of 2 each). The project cannot do
 that with the kit's models.
 
+Attempt 4: cheaper options over many channel runs
+--------------------------------------------------
+
+Three cheaper settings were run through 100 us channel transients at slow, fast and typical, both
+ranges, at -0.6, 0 and +0.6 of full scale, with KLU and the schematic preamp of commit 1f26c88. The
+cost column is a 10 us run at typical, +0.3 of full scale, 3 nA range, with five or six runs side
+by side.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Options, 5 ns maximum step
+     - Points for 10 us
+     - Time for 10 us
+     - Runs that stopped
+   * - first-order gear, reltol 1e-4, trtol 1, rshunt 1e13 (in use)
+     - 10,426
+     - 100 s (alone)
+     - none of the 25 channel runs in the CI of the last landing
+   * - second-order gear, reltol 1e-4
+     - 2,849
+     - 19 s
+     - 3 of 15
+   * - second-order gear, reltol 1e-4, trtol 1
+     - 3,985
+     - 31 s
+     - 3 of 11
+   * - first-order gear, reltol 1e-3, trtol 1
+     - 4,437
+     - 36 s
+     - 2 of 18
+
+Seven of the eight stops fell 24 ns to 31 ns (typical, fast) or 50 ns to 52 ns (slow) after a
+rising clock edge, that is at the comparator's decision, and one at the release of rst_n. On the
+fast 30 nA run at -0.6 of full scale, which stops at 5.53 us, the scratch build of the kit's PSP 103
+with a print of every |Vds| above 1.3 V showed the order of the blow-up within the failing step:
+iterates of about 2 V on the SR latch's output devices first, then on the flip-flop's input gate
+(the D and reset NAND), then 3.7 V in its master, then 1,360 V on the stacked node between the two
+PMOS devices of the slave's feedback gate, and then NaN. No NaN came out of the model at a sane
+bias. The decision is a regeneration that starts in the middle of a slow ramp, because the starved
+comparator integrates for tens of ns, and it reaches the flip-flop while the master is transparent.
+Nothing bounds an iterate on the way, because the kit's PSP has no limiting.
+
 Best figure
 -----------
 
