@@ -77,7 +77,10 @@ nonlinearity on the extracted netlist at every corner, both ranges.
 - **Extracted preamp in the channel configuration.** With the preamp's layout key in
   signoff/cosmo_faraday.toml every bench simulated the extracted netlist, but a 10 us channel
   transient then took 100 s against 68 s with the schematic (``signoff sim`` at typical, two runs
-  side by side). Under the flip-flop's solver options (channel transients below) that took CI past
+  side by side). A later pair of scratch runs took the same 10,500 time points and 52,000
+  iterations either way, but 121 s against 79 s, because the extracted netlist holds every finger
+  as its own device and the channel then has 199 PSP instances instead of 121. Under the
+  flip-flop's solver options (channel transients below) that took CI past
   its time limit, so the channel configuration keeps the schematic preamp, which has no estimated
   wire loads since the layout exists. The extraction shows 4.6 fF from iin to vss and 2.0 fF to
   vp, below the 20 fF that the schematic used to carry. This stays listed in signoff/pending until
