@@ -39,10 +39,9 @@ xpcascode_diode pcascode_gate pcascode_gate pcascode_drop vdd sg13_lv_pmos w=4u 
 xpcascode_drop vdd pcascode_drop vss rhigh w=0.5u l=56u                               ; 0.2 V at typical
 
 * SECOND STAGE
-* The driver is made of mirror units, and their gate leakage loads stage1 (9 nS for 200 um2 at ff 105 C),
-* so the mirror unit is kept small. The driver runs below the mirror's current density to lift stage1
-* about 60 mV at ss 1.08 V 105 C; at the mirror's density xcascode_p left saturation there and the
-* open-loop gain fell to 7000, a 0.27% transimpedance error. The cost is about 0.1 mV of systematic offset.
+* The driver is built from small mirror units, because its gate leakage loads stage1 (9 nS for
+* 200 um2 at ff 105 C). It runs below the mirror's current density, which lifts stage1 by about 60 mV
+* so that xcascode_p stays saturated at ss 1.08 V 105 C.
 xload_source load_gate vbp vdd vdd sg13_lv_pmos w=4u l=2u       ; one bias unit
 xload_diode load_gate load_gate vss vss sg13_lv_nmos w=4u l=16u ; L = 16u saturates by 0.3 V at ff 105 C
 xdriver out stage1 vdd vdd sg13_lv_pmos w=2u l=6u m=16          ; sixteen mirror units, 3 uA, 192 um2
