@@ -3,7 +3,9 @@ Channel on transistors recovering from an input overload
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 .param full_scale_na=3 input_fs=0.3 overload_fs=4 vdd=1.2
-.param stop_us=360 max_step_ns=5
+* At slow vp leaves the lower rail about 45 us after the overload and then settles with the preamp's
+* 120 us time constant, so no right window is expected before about 800 us.
+.param stop_us=850 max_step_ns=5
 .param input_a={input_fs * full_scale_na * 1e-9} overload_a={overload_fs * full_scale_na * 1e-9}
 
 * SUPPLIES AND REFERENCES

@@ -84,7 +84,11 @@ nonlinearity on the extracted netlist at every corner, both ranges.
   its time limit, so the channel configuration keeps the schematic preamp, which has no estimated
   wire loads since the layout exists. The extraction shows 4.6 fF from iin to vss and 2.0 fF to
   vp, below the 20 fF that the schematic used to carry. This stays listed in signoff/pending until
-  the channel transients are cheaper.
+  the channel transients are cheaper. A scratch copy of the configuration with the layout key ran
+  every bench but the modulator at its corners (``signoff sim``, commit 44ffeaa), and every row was
+  met: offset -304 pA (3 sigma, 40 samples), noise 2.27 pA (a .noise estimate), supply current
+  21.5 uA, integrator phase margin 74.9 deg, start-up 0.75 us, and the preamp's own rows as in
+  signoff/preamp.toml. The conversion rows were not run on the extracted preamp.
 
 - **Dummies in LVS.** The first dummy fingers shared a diffusion with a drain and had their gate on
   a rail, and LVS counted them as devices, because it drops only a device whose three terminals
@@ -164,17 +168,44 @@ Channel behaviour
 -----------------
 
 benches/powerup.sp, benches/range_change.sp and benches/overload.sp take the channel through a supply
-ramp with rst_n held for four edges, a range change while converting 0.9 nA, and 12 nA for 50 us
-on the 3 nA range. scripts/recovery.py reads the time from the end of the event to the end of the
-first 256-cycle window whose density lies within 3% of full scale of what its mean vp calls for.
-``make behaviour`` runs them at slow and fast, about 4.5 hours on 2 cores, and that has not been
-done yet. Two trials at typical (full length, the solver options in use, extracted preamp) ran
-without a solver failure:
+ramp with rst_n held for four edges, a range change while converting 0.9 nA, and 12 nA for 50 us on
+the 3 nA range, each followed by +0.9 nA. scripts/recovery.py reads the time from the end of the
+event to the end of the first 256-cycle window whose density lies within 3% of full scale of the
+density that the deck's own DC transfer calls for at the applied input.
 
-- overload: 256.5 us, the first window after the event is already right (1.29%);
-- power-up (460 us of the 560 us deck): 352.2 us. The first right window starts at 110.5 us while vp
-  is still on its upper rail, where the clipping and the loop's lag cancel, so this figure reads
-  early. A stricter reading would require every later window to be right too.
+- **Recovery read against vp.** The first reading judged each window against the density that its
+  own mean vp called for. That only showed that the modulator followed vp, and it passed windows
+  in which vp still sat on a rail (power-up at typical read 352 us, and 260 us at slow). The
+  reading now uses the settled vp, from the DC sweep at the applied input.
+- **Runs at slow and fast.** ``make behaviour`` ran all six (commit 44ffeaa, schematic preamp, with
+  rshunt 1e13 still in the options, decks of 560 us, 290 us and 360 us). Each ran to its end with
+  no solver failure. Read with the settled vp:
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Event
+       - slow
+       - fast
+     * - Power-up
+       - no right window by 560 us (closest -30.4%)
+       - 469.2 us
+     * - Range change, 3 nA to 30 nA
+       - 256.2 us
+       - 256.2 us
+     * - Overload, four times full scale
+       - no right window by 360 us (closest +35.2%)
+       - no right window by 360 us (closest +14.6%)
+
+- **Slow settling after power-up and overload.** At slow, vp held the upper rail until about 200 us
+  after power-up, while the 10 pF sensor charged to vcm through the T-network, and left the lower
+  rail about 45 us after the overload. From there it settled with a time constant of about 120 us,
+  which is the preamp's 1.29 kHz bandwidth at slow. At fast vp came within 1% of full scale of
+  its settled level about 250 us after the overload, and the deck ended before a whole window after
+  that. These are the channel's own
+  recovery times, not faults, but the decks were too short to show them. Power-up now runs
+  1,000 us and overload 850 us. Those runs take two to four hours each at slow and fast and have not
+  been made, which signoff/pending lists.
 
 Channel transients
 ------------------
@@ -201,12 +232,15 @@ Channel transients
   Of the cheaper settings, none ran every run (doc/attempts/channel_transient_cost.rst, attempt 4).
 - **Options kept.** No change to the circuit that the specification allows removed the failure
   (doc/attempts/channel_transient_cost.rst lists the runs). The configuration keeps first-order gear
-  with reltol 1e-4, trtol 1 and rshunt 1e13, and the channel decks a 5 ns maximum step, which keeps
-  each step through the flip-flop's edges short. These ran all 28 channel transients of the first
-  sign-off and the four reproduction runs without a failure, at about 920 time points per clock
-  cycle.
-  No run has shown whether rshunt can go. The channel transients now stop at 275 us, which is
-  enough for the preset, the first crossing and 256 cycles.
+  with reltol 1e-4 and trtol 1, and the channel decks a 5 ns maximum step, which keeps each step
+  through the flip-flop's edges short. This costs about 920 time points per clock cycle. The
+  channel transients stop at 275 us, which is enough for the preset, the first crossing and 256
+  cycles.
+- **rshunt dropped.** rshunt 1e13 adds 0.1 pS to every node, far below the 0.2 uS that 1 fF gives
+  at a 5 ns step, so it should not matter in a transient. Without it, 18 scratch channel runs of
+  100 us (slow, fast and typical, both ranges, -0.6, 0 and +0.6 of full scale, commit 1f26c88
+  netlist) all ran to their end, so the option is gone from every configuration. The crossing table
+  and the behaviour runs above were made with it.
 - **Density error in input current.** The modulator bench converted its density error to % of
   full scale with the nominal transimpedance, which reads 1.67 times too small at fast, where Z is
   0.6 of nominal. A two-point DC sweep of the same deck at half of full scale now measures the

@@ -44,10 +44,11 @@ def event_end(time, columns, events):
 
 # FIRST RIGHT WINDOW
 
-def first_right_window(time, clock, bits, reference, vp, level, start, ohms, full_scale, shift, span, cycles=256, limit_pct=3.0):
+def first_right_window(time, clock, bits, reference, settled_vp, level, start, ohms, full_scale, shift, span, cycles=256, limit_pct=3.0):
     """The first window of cycles clock periods, sliding by one period from the first rising edge
-    after start, whose ones density lies within limit_pct of full scale of the density that its mean
-    vp calls for. Returns (window edges, measured density, expected density, error in %)."""
+    after start, whose ones density lies within limit_pct of full scale of the density that
+    settled_vp, the DC level of vp at the applied input, calls for. Returns (window edges, measured
+    density, expected density, error in %)."""
     edges = crossings(time, clock, level)
     edges = edges[edges > start]
     if edges.size < cycles + 1:
@@ -59,7 +60,7 @@ def first_right_window(time, clock, bits, reference, vp, level, start, ohms, ful
         window = edges[first:first + cycles + 1]
         measured = (counts[first + cycles] - counts[first]) / cycles
         rest = window_mean(time, reference, window[0], window[-1]) + shift
-        error, expected = density_error_pct(measured, rest, window_mean(time, vp, window[0], window[-1]), span, ohms * full_scale)
+        error, expected = density_error_pct(measured, rest, settled_vp, span, ohms * full_scale)
         if abs(error) <= limit_pct:
             return window, measured, expected, error
         if best is None or abs(error) < abs(best[0]):
@@ -68,14 +69,23 @@ def first_right_window(time, clock, bits, reference, vp, level, start, ohms, ful
                        f"(the closest reads {best[0]:+.3g}%, ending at {best[1] * 1e6:.6g} us)")
 
 
+def settled_level(current, vp, applied):
+    """vp at the applied input current, on the straight line through the DC sweep."""
+    if current.size < 2 or np.ptp(current) <= 0:
+        raise MeasureError("the transfer sweep needs two distinct input currents")
+    slope, offset = np.polyfit(current, vp, 1)
+    return slope * applied + offset
+
+
 # COMMAND LINE
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("file", help="columns: time, the event columns, clock, reference, vp, bits")
+    parser.add_argument("file", help="columns: time, the event columns, clock, reference, bits")
     parser.add_argument("--transfer", required=True, help="DC sweep of the same deck: input current, vp")
     parser.add_argument("--event", type=parse_event, action="append", required=True,
                         help="NAME=SHARE, repeated; the event ends at the latest of their last crossings")
+    parser.add_argument("--input", type=float, required=True, help="input current after the event, A")
     parser.add_argument("--full-scale", type=float, required=True, help="full-scale input current after the event, A")
     parser.add_argument("--vdd", type=float, required=True)
     parser.add_argument("--shift", type=float, required=True, help="designed rest-level shift of vp over vcm, V")
@@ -90,14 +100,16 @@ def main(argv=None):
         # Steps far below the printed precision repeat a time value, so only a fall is refused.
         if np.any(np.diff(time) < 0):
             raise MeasureError("time falls between two rows")
-        clock, reference, vp, bits = (column(columns, name).real for name in ("clock", "reference", "vp", "bits"))
+        clock, reference, bits = (column(columns, name).real for name in ("clock", "reference", "bits"))
         end = event_end(time, columns, arguments.event)
         sweep = read_wrdata(arguments.transfer)
         if len(sweep) < 2:
             raise MeasureError("the transfer sweep needs input and output")
-        ohms = transimpedance(*list(sweep.values())[:2])
+        current, sweep_vp = (values.real for values in list(sweep.values())[:2])
+        ohms = transimpedance(current, sweep_vp)
+        settled_vp = settled_level(current, sweep_vp, arguments.input)
         window, measured, expected, error = first_right_window(
-            time, clock, bits, reference, vp, arguments.vdd / 2, end, ohms, arguments.full_scale,
+            time, clock, bits, reference, settled_vp, arguments.vdd / 2, end, ohms, arguments.full_scale,
             arguments.shift, arguments.span, arguments.cycles, arguments.limit_pct)
     except MeasureError as error:
         print(f"recovery.py: {error}", file=sys.stderr)

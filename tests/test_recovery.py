@@ -18,7 +18,8 @@ def write(path, names, rows):
 def record(path, bits_of_cycle, cycles=330, event_us=20.225, late_us=None):
     """A 1 MHz record of 20 samples a cycle. The clock rises at (n + 0.475) us by interpolation, and
     the bit of cycle n, bits_of_cycle(n), is held from n us to n + 1 us. The marker column steps
-    from 0 to 1 at event_us, and vp rests at REST, which calls for a density of exactly 0.5."""
+    from 0 to 1 at event_us. At zero input the transfer puts vp at REST, which calls for a density
+    of exactly 0.5, and the vp column stays at REST."""
     index = np.arange(20 * cycles + 1)
     time = index / 20 * 1e-6
     clock = np.where(index % 20 >= 10, VDD, 0.0)
@@ -36,7 +37,7 @@ def transfer(path, ohms=100e6):
 
 
 def run(data, sweep, *extra):
-    words = [data, "--transfer", sweep, "--event", "marker=0.5", "--full-scale", "3e-9",
+    words = [data, "--transfer", sweep, "--event", "marker=0.5", "--input", 0, "--full-scale", "3e-9",
              "--vdd", VDD, "--shift", 0.075, "--span", 1.02, *extra]
     return subprocess.run([sys.executable, str(SCRIPT), *map(str, words)], capture_output=True, text=True)
 
@@ -75,6 +76,25 @@ def test_right_from_the_first_window(tmp_path):
     done = run(tmp_path / "run.dat", tmp_path / "transfer.dat")
     assert done.returncode == 0, done.stderr
     assert figures(done)["recovery_us"] == pytest.approx(20.475 + 256 - 20.225, abs=1e-6)
+
+
+def spread(density):
+    """Ones spread evenly at the given density, as a first-order loop gives them."""
+    return lambda n: int(np.floor((n + 1) * density) - np.floor(n * density))
+
+
+@pytest.mark.parametrize("applied, right", [(0.3e-9, True), (0.0, False), (-0.3e-9, False), (0.6e-9, False)])
+def test_window_is_judged_against_the_applied_input(tmp_path, applied, right):
+    # +0.3 nA at 100 MOhm settles vp 30 mV below REST, which calls for 0.5 + 0.03 / 1.02 of ones.
+    # Zero input, the opposite sign or twice the input miss it by 10% or 20% of full scale.
+    record(tmp_path / "run.dat", spread(0.5 + 0.03 / 1.02))
+    transfer(tmp_path / "transfer.dat")
+    done = run(tmp_path / "run.dat", tmp_path / "transfer.dat", "--input", applied)
+    assert (done.returncode == 0) == right, done.stderr
+    if right:
+        values = figures(done)
+        assert values["expected_density"] == pytest.approx(0.5 + 0.03 / 1.02)
+        assert values["recovery_us"] == pytest.approx(20.475 + 256 - 20.225, abs=1e-6)
 
 
 def test_repeated_time_is_read(tmp_path):
