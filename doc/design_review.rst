@@ -80,8 +80,9 @@ whose run does not pass yet says so and is listed in signoff/pending.
      - A 40 us channel transient took 36,754 time points, about 300 inside each 1 ns clock edge,
        and CI took 76 minutes against the 30 it aims at.
      - high
-     - Not fixed. The tight options are what keeps the flip-flop's Newton iterates finite (L2), and
-       no cheaper setting ran the reproduction deck without a failure. Listed in signoff/pending.
+     - Not fixed. The tight options are what keeps the flip-flop's Newton iterates finite (L2).
+       No cheaper setting ran every reproduction or channel run, so the row is listed in
+       signoff/pending after four recorded attempts. rshunt was dropped.
      - .ci/run duration line; doc/attempts/channel_transient_cost.rst
    * - L2
      - With looser options, channel transients stop with "Timestep too small" at a clock edge or
@@ -98,10 +99,12 @@ whose run does not pass yet says so and is listed in signoff/pending.
    * - L3
      - No bench shows power-up, a range change while converting, or overload.
      - medium
-     - Behaviour decks of the channel are built, with a make target outside CI. Their runs at slow
-       and fast are not recorded yet and are listed in signoff/pending. Typical trials of
-       power-up and overload ran without a solver failure.
-     - make behaviour (not run at slow and fast); tests/test_recovery.py
+     - Behaviour decks of the channel are built, with a make target outside CI. All six runs at
+       slow and fast ran to their end without a solver failure. The range change recovered at both
+       corners and power-up at fast, but power-up at slow and overload at both corners had not
+       settled when their decks ended, because vp settles with a 120 us time constant after a
+       rail. The decks are now longer, and those runs are listed in signoff/pending.
+     - make behaviour (design notes, channel behaviour); tests/test_recovery.py
    * - L4
      - The transimpedance window is 0.146% wide in ratio at each end, so any difference between
        Magic's extracted rhigh length and the schematic's moves Z out of it.

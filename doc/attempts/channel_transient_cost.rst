@@ -3,8 +3,8 @@ Channel transient cost
 
 A 300 us channel transient at typical should take at most 60,000 accepted time points, so that
 CI fits in 30 minutes on 8 cores. The options that run every channel transient without a solver
-failure (first-order gear, reltol 1e-4, trtol 1, rshunt 1e13, 5 ns maximum step) take 36,754
-points for 40 us, about 275,000 for 300 us. Three attempts to cut this failed. The scratch decks and
+failure (first-order gear, reltol 1e-4, trtol 1, 5 ns maximum step) take 36,754 points for 40 us,
+about 275,000 for 300 us. Four attempts to cut this failed. The scratch decks and
 model copies of these attempts were kept outside the repository and are not committed.
 
 The failure mechanism is in the design notes (channel transients): at the retiming flip-flop's
@@ -50,7 +50,7 @@ stops in the same way at ss and -40 C. Four patterns of 200 cycles each, at relt
      - 0 of 2
    * - first-order gear, 5 ns maximum step
      - 2 of 4 stopped, the other two were ended unfinished
-   * - first-order gear, trtol 1, rshunt 1e13, 5 ns maximum step (the options in use)
+   * - first-order gear, trtol 1, rshunt 1e13, 5 ns maximum step (the options then in use)
      - 4 of 4
    * - gear 2 with KLU, 100 ns
      - 0 of 4
@@ -99,7 +99,7 @@ by side.
      - Points for 10 us
      - Time for 10 us
      - Runs that stopped
-   * - first-order gear, reltol 1e-4, trtol 1, rshunt 1e13 (in use)
+   * - first-order gear, reltol 1e-4, trtol 1, rshunt 1e13 (then in use)
      - 10,426
      - 100 s (alone)
      - none of the 25 channel runs in the CI of the last landing
@@ -116,6 +116,9 @@ by side.
      - 36 s
      - 2 of 18
 
+The options then in use, without rshunt, ran all 18 runs of the same set to their end, at the same
+cost, so rshunt was dropped.
+
 Seven of the eight stops fell 24 ns to 31 ns (typical, fast) or 50 ns to 52 ns (slow) after a
 rising clock edge, that is at the comparator's decision, and one at the release of rst_n. On the
 fast 30 nA run at -0.6 of full scale, which stops at 5.53 us, the scratch build of the kit's PSP 103
@@ -130,6 +133,6 @@ Nothing bounds an iterate on the way, because the kit's PSP has no limiting.
 Best figure
 -----------
 
-About 275,000 points for a 300 us channel transient at typical. In a clean-clone pre-check each
-275 us channel transient took about 37 minutes with eight side by side, so CI takes well over 30
-minutes. The item stays listed in signoff/pending.
+About 275,000 points for a 300 us channel transient at typical (10,426 accepted points for 10 us).
+The CI of the last landing took 6,761 s on 8 cores, against the 30 minutes aimed at. The item stays
+listed in signoff/pending.
