@@ -71,8 +71,6 @@ def first_right_window(time, clock, bits, reference, settled_vp, level, start, o
 
 def settled_level(current, vp, applied):
     """vp at the applied input current, on the straight line through the DC sweep."""
-    if current.size < 2 or np.ptp(current) <= 0:
-        raise MeasureError("the transfer sweep needs two distinct input currents")
     slope, offset = np.polyfit(current, vp, 1)
     return slope * applied + offset
 
