@@ -198,14 +198,13 @@ density that the deck's own DC transfer calls for at the applied input.
        - no right window by 360 us (closest +14.6%)
 
 - **Slow settling after power-up and overload.** At slow, vp held the upper rail until about 200 us
-  after power-up, while the 10 pF sensor charged to vcm through the T-network, and left the lower
-  rail about 45 us after the overload. From there it settled with a time constant of about 120 us,
-  which is the preamp's 1.29 kHz bandwidth at slow. At fast vp came within 1% of full scale of
-  its settled level about 250 us after the overload, and the deck ended before a whole window after
-  that. These are the channel's own
-  recovery times, not faults, but the decks were too short to show them. Power-up now runs
-  1,000 us and overload 850 us. Those runs take two to four hours each at slow and fast and have not
-  been made, which signoff/pending lists.
+  after power-up, and left the lower rail about 45 us after the overload. From there it settled
+  with a time constant of about 120 us, which is the preamp's 1.29 kHz bandwidth at slow. At fast
+  vp came within 1% of full scale of its settled level about 250 us after the overload, and the
+  deck ended before a whole window after that. These are the channel's own recovery times, not
+  faults, but the decks were too short to show them. Power-up now runs 1,000 us and overload
+  850 us. Those runs take two to four hours each at slow and fast and have not been made, which
+  signoff/pending lists.
 
 Channel transients
 ------------------

@@ -99,7 +99,8 @@ solver options around the retiming flip-flop (doc/design_notes.rst, channel tran
 signoff/preamp.toml and signoff/cosmo_faraday.toml, and prints `signoff/pending`.
 `make bench NAME=transimpedance CORNER=slow` runs one bench at one corner. `make crossings` runs each
 block's shortest benches at the corner crossings outside CI and writes doc/corner_crossings.rst, and
-`make behaviour` runs the power-up, range-change and overload decks of the channel outside CI. CI
+`make behaviour` runs the power-up, range-change and overload decks of the channel at slow and fast
+outside CI, one to four hours a run. CI
 runs `.ci/run`, which builds its own virtual environment, runs `make test`, fails on any test
 failure and on any verdict but SIGNOFF PASS or SIGNOFF OPEN, and prints its own duration.
 
