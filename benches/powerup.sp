@@ -3,7 +3,7 @@ Channel on transistors converting after power-up
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 .param full_scale_na=3 input_fs=0.3 vdd=1.2
-* At slow vp holds the upper rail for about 200 us while the sensor charges to vcm, and then settles
+* At slow vp holds the upper rail for about 200 us after the ramp, and then settles
 * with the preamp's 120 us time constant, so no right window is expected before about 900 us.
 .param stop_us=1000 max_step_ns=5
 
