@@ -7,7 +7,7 @@ NAME ?= modulator
 RANGE ?= 3
 IIN ?= 1
 
-.PHONY: run test pytest signoff pending bench comparator layout layout-plot crossings behaviour clean
+.PHONY: run test pytest signoff pending bench comparator layout layout-plot extract crossings behaviour clean
 
 # Converts a DC input of IIN nA on the RANGE nA range with the transistor channel at typical.
 run:
@@ -41,6 +41,11 @@ comparator:
 layout:
 	$(PYTHON) layout/preamp.py build/gds/preamp.gds
 
+# Magic's netlist of the preamp with its parallel fingers joined, for the channel transients
+extract: layout
+	signoff extract $(PREAMP) preamp
+	$(PYTHON) layout/merge_fingers.py build/extracted/preamp.spice build/extracted/preamp_merged.spice
+
 layout-plot: layout
 	$(PYTHON_EXE) layout/plot_preamp.py build/gds/preamp.gds doc/preamp_layout.png
 
@@ -50,8 +55,8 @@ crossings: layout
 	$(PYTHON) scripts/crossing_table.py build/crossings --config crossings/cosmo_faraday_crossings.toml --out doc/corner_crossings.rst || status=$$?; \
 	exit $$status
 
-# Power-up, range change and overload of the channel at slow and fast, about 4.5 hours on 2 cores.
-behaviour:
+# Power-up, range change and overload of the channel at slow and fast, one to four hours a run.
+behaviour: extract
 	signoff run behaviour/cosmo_faraday_behaviour.toml -j 2 --out build/behaviour
 
 clean:

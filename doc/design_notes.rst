@@ -75,20 +75,28 @@ in all, 4.6 fF from iin to vss), and judges transimpedance, bandwidth, phase mar
 nonlinearity on the extracted netlist at every corner, both ranges.
 
 - **Extracted preamp in the channel configuration.** With the preamp's layout key in
-  signoff/cosmo_faraday.toml every bench simulated the extracted netlist, but a 10 us channel
-  transient then took 100 s against 68 s with the schematic (``signoff sim`` at typical, two runs
-  side by side). A later pair of scratch runs took the same 10,500 time points and 52,000
-  iterations either way, but 121 s against 79 s, because the extracted netlist holds every finger
-  as its own device and the channel then has 199 PSP instances instead of 121. Under the
-  flip-flop's solver options (channel transients below) that took CI past
-  its time limit, so the channel configuration keeps the schematic preamp, which has no estimated
-  wire loads since the layout exists. The extraction shows 4.6 fF from iin to vss and 2.0 fF to
-  vp, below the 20 fF that the schematic used to carry. This stays listed in signoff/pending until
-  the channel transients are cheaper. A scratch copy of the configuration with the layout key ran
-  every bench but the modulator at its corners (``signoff sim``, commit 44ffeaa), and every row was
-  met: offset -304 pA (3 sigma, 40 samples), noise 2.27 pA (a .noise estimate), supply current
-  21.5 uA, integrator phase margin 74.9 deg, start-up 0.75 us, and the preamp's own rows as in
-  signoff/preamp.toml. The conversion rows were not run on the extracted preamp.
+  signoff/cosmo_faraday.toml every bench simulated Magic's extracted netlist, but a 10 us channel
+  transient took 100 s against 68 s with the schematic (``signoff sim`` at typical, two runs side
+  by side). A later pair of scratch runs took the same 10,500 time points and 52,000 iterations
+  either way, but 121 s against 79 s, because Magic's netlist holds every finger as its own device
+  and the channel then has 199 PSP instances instead of 121. Under the flip-flop's solver options
+  (channel transients below) that would take CI far past its time limit, so the channel
+  configuration keeps the schematic preamp, which has no estimated wire loads since the layout
+  exists. The extraction shows 4.6 fF from iin to vss and 2.0 fF to vp, below the 20 fF that the
+  schematic used to carry.
+- **Fingers joined.** layout/merge_fingers.py (``make extract``) joins the parallel fingers of
+  Magic's netlist into one device each, with their junction areas and perimeters summed on the
+  nets they touch, which leaves 27 MOS devices in the preamp. With that netlist the same 10 us run
+  took 10,544 points and 4% more load time than the schematic (a scratch run beside the CI
+  pre-check), and the transimpedance at ss, bcs, 105 C read -39.958% against -39.96% from Magic's
+  netlist. The behaviour decks use it. The channel configuration does not yet, because CI already
+  takes 113 minutes and the extra 4% would bring it to its time limit. This stays listed in
+  signoff/pending.
+- **Short benches on the extracted preamp.** A scratch copy of the configuration with the layout
+  key ran every bench but the modulator at its corners (``signoff sim``, commit 44ffeaa), and every
+  row was met: offset -304 pA (3 sigma, 40 samples), noise 2.27 pA (a .noise estimate), supply
+  current 21.5 uA, integrator phase margin 74.9 deg, start-up 0.75 us, and the preamp's own rows as
+  in signoff/preamp.toml. The conversion rows were not run on the extracted preamp.
 
 - **Dummies in LVS.** The first dummy fingers shared a diffusion with a drain and had their gate on
   a rail, and LVS counted them as devices, because it drops only a device whose three terminals

@@ -100,7 +100,8 @@ signoff/preamp.toml and signoff/cosmo_faraday.toml, and prints `signoff/pending`
 `make bench NAME=transimpedance CORNER=slow` runs one bench at one corner. `make crossings` runs each
 block's shortest benches at the corner crossings outside CI and writes doc/corner_crossings.rst, and
 `make behaviour` runs the power-up, range-change and overload decks of the channel at slow and fast
-outside CI, one to four hours a run. CI
+outside CI, one to four hours a run, with the preamp's extracted netlist after `make extract` has
+joined its parallel fingers. CI
 runs `.ci/run`, which builds its own virtual environment, runs `make test`, fails on any test
 failure and on any verdict but SIGNOFF PASS or SIGNOFF OPEN, and prints its own duration.
 
@@ -109,7 +110,7 @@ failure and on any verdict but SIGNOFF PASS or SIGNOFF OPEN, and prints its own 
 | Folder | Contents |
 |---|---|
 | circuits | one SPICE subcircuit per block, and channel.spice that joins them |
-| layout | the gdstk script of the preamp core and its plot script |
+| layout | the gdstk script of the preamp core, its plot script, and the script that joins the fingers of its extracted netlist |
 | benches | ngspice decks, one per bench of the sign-off configuration |
 | scripts | measurement code used as post scripts of the benches, and the run helper |
 | signoff | the configurations (channel and drawn preamp), the locked limits and the pending list |
