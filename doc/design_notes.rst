@@ -246,8 +246,9 @@ Channel transients
 - **rshunt dropped.** rshunt 1e13 adds 0.1 pS to every node, far below the 0.2 uS that 1 fF gives
   at a 5 ns step, so it should not matter in a transient. Without it, 18 scratch channel runs of
   100 us (slow, fast and typical, both ranges, -0.6, 0 and +0.6 of full scale, commit 1f26c88
-  netlist) all ran to their end, so the option is gone from every configuration. The crossing table
-  and the behaviour runs above were made with it.
+  netlist) all ran to their end, so the option is gone from every configuration. The 25 channel
+  transients of the CI pre-check of commit 11b5a56 also ran without it. The crossing table and the
+  behaviour runs above were made with it.
 - **Density error in input current.** The modulator bench converted its density error to % of
   full scale with the nominal transimpedance, which reads 1.67 times too small at fast, where Z is
   0.6 of nominal. A two-point DC sweep of the same deck at half of full scale now measures the

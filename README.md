@@ -24,42 +24,42 @@ input pair in common centroid, the T-network and tap divider as one array of 41 
 Cf with its top plate on iin, and the range switch under R3b. signoff/preamp.toml checks it with
 the kit's KLayout DRC and Magic/netgen LVS and judges the rows that the specification asks on
 extracted transistors on its extracted netlist. The channel configuration still simulates the
-preamp schematic, because the extracted netlist makes the channel transients too slow for CI. The
-other blocks are schematics with estimated wire loads.
+preamp schematic. Even with its fingers joined, the extracted netlist adds about 4% to a CI run
+that is already close to its time limit. The other blocks are schematics with estimated wire loads.
 
 ## Results
 
-The figures below come from two runs in a clean clone. signoff/preamp.toml ran whole on commit
-8cfdcc2 and ended in SIGNOFF PASS. Its rows were simulated on the extracted preamp. The run of
-signoff/cosmo_faraday.toml on the same commit had not finished when this table was written, so it
-gave no verdict and no statistic. Its figures here are the ones its runs had printed by then,
-simulated on the schematics. Every channel run of that pre-check that ended ran to its end with no
-solver failure. Later commits set KLU in the two channel decks and add the behaviour decks, and were
-not run through CI here. The noise figure is a `.noise` estimate of the preamp at its rest point.
+The figures below come from one `.ci/run` in a clean clone of commit 11b5a56, with an empty HOME.
+It took 6,459 s on 8 cores and passed: signoff/preamp.toml ended in SIGNOFF PASS, and
+signoff/cosmo_faraday.toml in SIGNOFF OPEN, because the model, decimator and flow rows are not
+built yet (signoff/pending). The first four rows are simulated on the extracted preamp in
+signoff/preamp.toml, and the rest on schematics in signoff/cosmo_faraday.toml. Every channel
+transient ran to its end with no solver failure. The noise figure is a `.noise` estimate of the
+preamp at its rest point.
 
 | Row | Limit | Worst | Where | Netlist |
 |---|---|---|---|---|
 | Transimpedance against nominal, each range | -40% to +40% | -39.91% | fast, 3 nA range | extracted |
 | -3 dB bandwidth with the 10 pF source | at least 1 kHz | 1289 Hz | slow, 3 nA range | extracted |
-| Preamp loop phase margin | at least 55 deg | 77.5 deg | fast, 30 nA range | extracted |
+| Preamp loop phase margin | at least 55 deg | 77.4 deg | fast, 30 nA range | extracted |
 | DC end-point nonlinearity, 11 inputs | at most 0.5% | 0.0039% | fast, 30 nA range | extracted |
+| Input-referred offset, 3 sigma of 40 samples | at most 750 pA | -355 pA | 1.08 V, 105 C | schematic |
 | Input-referred noise, 10 Hz to 1 kHz (.noise estimate) | at most 10 pA (6 pA stretch) | 2.40 pA | typical | schematic |
 | Supply current of the converting channel | at most 100 uA | 21.8 uA | typical, 1.2 V | schematic |
 | Integrator loop phase margin | at least 55 deg | 74.9 deg | fast | schematic |
 | Reference start-up, ramps of 1 us and 1 ms | at most 100 us | 0.75 us | slow, 1 us ramp | schematic |
-| Ones density against vp, 256 cycles, typical | at most 1.5% | 0.88% | 3 nA range, -0.3 of full scale (9 of 10 runs) | schematic |
-| Ones density against vp, 256 cycles, slow | at most 3% | 0.49% | 3 nA range, +0.6 of full scale (4 of 6 runs) | schematic |
+| Ones density against vp, 256 cycles, typical | at most 1.5% | 0.88% | 3 nA range, -0.3 of full scale | schematic |
+| Ones density against vp, 256 cycles, every corner | at most 3% | 2.13% | fast, 3 nA range, +0.6 of full scale | schematic |
+| Ones density at full scale, slow | at most 3% | 0.70% | 3 nA range, -1 of full scale | schematic |
 
-The pre-check had not reached the offset row, the channel runs at fast, two of six at slow, or the
-full-scale row when this table was written. In the last complete run (commit 1512acc, schematic
-preamp with estimated wire loads) they were met: offset -359 pA (3 sigma), ones density 1.36% at
-every corner and 1.01% at full scale. Those densities were converted with the nominal
-transimpedance, which reads up to 1.67 times too small at fast. The SNDR, model agreement,
-decimator bench and reset, and flow rows are not built yet (signoff/pending).
+Both planted faults were caught in that run: the layout fault (one R3b strip drawn to vcm) fails
+LVS, and the start-up device's gate on vdd fails the start-up row. The SNDR, model agreement,
+decimator bench and reset, and flow rows are not built yet.
 
-In the pre-check the planted layout fault (one R3b strip drawn to vcm) failed LVS, as it must. The
-channel configuration's planted fault (the start-up device's gate on vdd) is checked at the end of
-its run, which the pre-check had not reached; in the last complete run it failed the start-up row.
+A scratch copy of the channel configuration with the preamp's layout key met every row except the
+conversion rows, which it did not run (design notes, preamp layout). The corner crossings
+(doc/corner_crossings.rst, extracted preamp) meet every row. The behaviour runs at slow and fast
+are in the design notes (channel behaviour).
 
 ## Ports
 
