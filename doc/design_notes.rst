@@ -237,6 +237,9 @@ Channel transients
   of the slave's feedback gate. The starved comparator regenerates in the middle of a slow ramp,
   while the master is transparent, and nothing bounds an iterate on the way through the flip-flop.
   Of the cheaper settings, none ran every run (doc/attempts/channel_transient_cost.rst, attempt 4).
+  With a strong comparator tail in a scratch copy, second-order gear with a 5 ns step ran all 18
+  runs at 3.5 times fewer points (attempt 5). That tail brings back the kickback described under
+  the comparator, so it was not adopted.
 - **Options kept.** No change to the circuit that the specification allows removed the failure
   (doc/attempts/channel_transient_cost.rst lists the runs). The configuration keeps first-order gear
   with reltol 1e-4 and trtol 1, and the channel decks a 5 ns maximum step, which keeps each step

@@ -130,6 +130,36 @@ bias. The decision is a regeneration that starts in the middle of a slow ramp, b
 comparator integrates for tens of ns, and it reaches the flip-flop while the master is transparent.
 Nothing bounds an iterate on the way, because the kit's PSP has no limiting.
 
+Attempt 5: a comparator that decides at once
+--------------------------------------------
+
+To test where the decision stops come from, a scratch copy of the channel gave the comparator a
+strong 1u/0.5u tail in place of the starved 0.15u/10u one, so that it decides within a few ns of
+the rising edge, inside the short steps that follow the clock's breakpoint. The same 18 runs of
+100 us (commit 1f26c88 netlist otherwise) gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Options
+     - Points for 100 us
+     - Runs that stopped
+   * - second-order gear, reltol 1e-4, 5 ns maximum step
+     - about 28,700
+     - none of 18
+   * - second-order gear, reltol 1e-4, 100 ns maximum step
+     - about 11,400
+     - 7 of 18, each exactly at a rising clock edge
+
+With the starved tail the first setting stopped in 3 of 15 runs. The fast decision removes the
+stops at the decision, and a 5 ns step still covers the flip-flop at the clock edges. That setting
+takes about 3.5 times fewer points than the options in use (about 79,000 for a 275 us run), and a
+100 us run took about 170 s with eight side by side, which would bring CI near 30 minutes. It was
+not adopted, because a strong tail is what let kickback flip a 1 mV decision (design notes,
+comparator and DAC), and neither the comparator bench nor the conversion rows were run with it. A
+comparator that integrates on the starved pair and then regenerates on a current of its own is
+the next design step.
+
 Best figure
 -----------
 
