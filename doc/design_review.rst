@@ -82,7 +82,7 @@ whose run does not pass yet says so and is listed in signoff/pending.
      - high
      - Not fixed. The tight options are what keeps the flip-flop's Newton iterates finite (L2).
        No cheaper setting ran every reproduction or channel run, so the row is listed in
-       signoff/pending after four recorded attempts. rshunt was dropped.
+       signoff/pending after five recorded attempts. rshunt was dropped.
      - .ci/run duration line; doc/attempts/channel_transient_cost.rst
    * - L2
      - With looser options, channel transients stop with "Timestep too small" at a clock edge or
