@@ -1,11 +1,12 @@
 Channel transient cost
 ======================
 
-A 300 us channel transient at typical should take at most 60,000 accepted time points, so that
-CI fits in 30 minutes on 8 cores. The options that run every channel transient without a solver
-failure (first-order gear, reltol 1e-4, trtol 1, 5 ns maximum step) take 36,754 points for 40 us,
-about 275,000 for 300 us. Five attempts to cut this failed, the last one only because of its kickback. The scratch decks and
-model copies of these attempts were kept outside the repository and are not committed.
+A 300 us channel transient at typical should take at most 60,000 accepted time points, so that CI
+fits in 30 minutes on 8 cores. The options that run every channel transient without a solver failure
+(first-order gear, reltol 1e-4, trtol 1, 5 ns maximum step) take 36,754 points for 40 us, about
+275,000 for 300 us. Five attempts to cut this failed, the last one only because of its kickback. The
+scratch decks and model copies of these attempts were kept outside the repository and are not
+committed.
 
 The failure mechanism is in the design notes (channel transients): at the retiming flip-flop's
 clock edges the kit's PSP model, which has no Newton limiting, lets iterates reach several volts on
