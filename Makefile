@@ -10,12 +10,12 @@ IIN ?= 1
 .PHONY: run test pytest signoff pending bench comparator layout layout-plot extract crossings behaviour clean
 
 # Converts a DC input of IIN nA on the RANGE nA range with the transistor channel at typical.
-run:
+run: extract
 	$(PYTHON) scripts/run_channel.py --config $(CONFIG) --range-na $(RANGE) --input-na $(IIN)
 
 # Both configurations run whatever the other's verdict; the pending list is printed at the end,
 # and the worse exit status is kept.
-test: pytest layout
+test: pytest extract
 	@status=0; signoff run $(PREAMP) || status=$$?; \
 	signoff run $(CONFIG) || status=$$?; \
 	echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
@@ -23,7 +23,7 @@ test: pytest layout
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: layout
+signoff: extract
 	signoff run $(PREAMP)
 	signoff run $(CONFIG)
 
@@ -31,17 +31,17 @@ pending:
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
-bench:
+bench: extract
 	signoff sim $(CONFIG) $(NAME) --corner $(CORNER)
 
-comparator:
+comparator: extract
 	signoff sim $(CONFIG) comparator --corner typical,slow,fast
 
 # The preamp GDS is built, never committed; its plot in doc/ is.
 layout:
 	$(PYTHON) layout/preamp.py build/gds/preamp.gds
 
-# Magic's netlist of the preamp with its parallel fingers joined, for the channel transients
+# Magic's netlist of the preamp with its parallel fingers joined, which every channel bench simulates
 extract: layout
 	signoff extract $(PREAMP) preamp
 	$(PYTHON) layout/merge_fingers.py build/extracted/preamp.spice build/extracted/preamp_merged.spice

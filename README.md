@@ -23,9 +23,9 @@ The preamp core is drawn (layout/preamp.py, plotted by layout/plot_preamp.py): A
 input pair in common centroid, the T-network and tap divider as one array of 41 equal rhigh strips,
 Cf with its top plate on iin, and the range switch under R3b. signoff/preamp.toml checks it with
 the kit's KLayout DRC and Magic/netgen LVS and judges the rows that the specification asks on
-extracted transistors on its extracted netlist. The channel configuration still simulates the
-preamp schematic. Even with its fingers joined, the extracted netlist adds about 4% to a CI run
-that is already close to its time limit. The other blocks are schematics with estimated wire loads.
+extracted transistors on its extracted netlist. signoff/cosmo_faraday.toml simulates the same
+extracted netlist, with its parallel fingers joined by layout/merge_fingers.py (`make extract`), in
+every bench that holds the preamp. The other blocks are schematics with estimated wire loads.
 
 ## Results
 
@@ -95,15 +95,14 @@ python3 -m venv .venv && .venv/bin/pip install -r requirements.txt && PATH=$PWD/
 transistor channel at the typical corner, and prints the ones density and the current read back
 from it. One such run takes about half an hour, because the channel transients need tight
 solver options around the retiming flip-flop (doc/design_notes.rst, channel transients).
-`make test` runs the measurement tests, draws the preamp, then runs `signoff run` on
-signoff/preamp.toml and signoff/cosmo_faraday.toml, and prints `signoff/pending`.
+`make test` runs the measurement tests, draws and extracts the preamp (`make extract`), then runs
+`signoff run` on signoff/preamp.toml and signoff/cosmo_faraday.toml, and prints `signoff/pending`.
 `make bench NAME=transimpedance CORNER=slow` runs one bench at one corner. `make crossings` runs each
 block's shortest benches at the corner crossings outside CI and writes doc/corner_crossings.rst, and
 `make behaviour` runs the power-up, range-change and overload decks of the channel at slow and fast
-outside CI, one to four hours a run, with the preamp's extracted netlist after `make extract` has
-joined its parallel fingers. CI
-runs `.ci/run`, which builds its own virtual environment, runs `make test`, fails on any test
-failure and on any verdict but SIGNOFF PASS or SIGNOFF OPEN, and prints its own duration.
+outside CI, one to four hours a run. Both simulate the preamp's extracted netlist. CI runs
+`.ci/run`, which builds its own virtual environment, runs `make test`, fails on any test failure
+and on any verdict but SIGNOFF PASS or SIGNOFF OPEN, and prints its own duration.
 
 ## Layout of the repository
 
