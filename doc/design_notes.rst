@@ -80,18 +80,19 @@ nonlinearity on the extracted netlist at every corner, both ranges.
   by side). A later pair of scratch runs took the same 10,500 time points and 52,000 iterations
   either way, but 121 s against 79 s, because Magic's netlist holds every finger as its own device
   and the channel then has 199 PSP instances instead of 121. Under the flip-flop's solver options
-  (channel transients below) that would take CI far past its time limit, so the channel
-  configuration keeps the schematic preamp, which has no estimated wire loads since the layout
-  exists. The extraction shows 4.6 fF from iin to vss and 2.0 fF to vp, below the 20 fF that the
+  (channel transients below) that would have taken CI far past two hours, so the channel
+  configuration kept the schematic preamp until the fingers were joined (next item). The
+  schematic has no estimated wire loads since the layout exists. The extraction shows 4.6 fF from iin to vss and 2.0 fF to vp, below the 20 fF that the
   schematic used to carry.
 - **Fingers joined.** layout/merge_fingers.py (``make extract``) joins the parallel fingers of
   Magic's netlist into one device each, with their junction areas and perimeters summed on the
   nets they touch, which leaves 27 MOS devices in the preamp. With that netlist the same 10 us run
   took 10,544 points and 4% more load time than the schematic (a scratch run beside the CI
   pre-check), and the transimpedance at ss, bcs, 105 C read -39.958% against -39.96% from Magic's
-  netlist. The behaviour decks use it. The channel configuration does not yet, because CI already
-  takes 113 minutes and the extra 4% would bring it to its time limit. This stays listed in
-  signoff/pending.
+  netlist. The behaviour decks use it, and so does signoff/cosmo_faraday.toml, whose every bench
+  with the preamp now simulates it (``make test`` runs ``make extract`` first). The 4% it adds
+  to CI is accepted: with the channel transient cost unmet (below), the conversion rows would
+  otherwise never be judged on the drawn preamp.
 - **Short benches on the extracted preamp.** A scratch copy of the configuration with the layout
   key ran every bench but the modulator at its corners (``signoff sim``, commit 44ffeaa), and every
   row was met: offset -304 pA (3 sigma, 40 samples), noise 2.27 pA (a .noise estimate), supply
@@ -238,10 +239,18 @@ Channel transients
   while the master is transparent, and nothing bounds an iterate on the way through the flip-flop.
   Of the cheaper settings, none ran every run (doc/attempts/channel_transient_cost.rst, attempt 4).
   With a strong comparator tail in a scratch copy, second-order gear with a 5 ns step ran all 18
-  runs at 3.5 times fewer points (attempt 5). That tail brings back the kickback described under
-  the comparator, so it was not adopted.
+  runs at 3.5 times fewer points (attempt 5).
+- **Sooner decisions do not remove the stops.** A two-stage comparator (the starved pair
+  integrates, a latch on its own tail regenerates sharply 23 ns to 30 ns after the edge) and
+  strong single-stage tails (decisions 1 ns to 5 ns after the edge) were run over the same 18
+  channel runs with second-order gear (attempt 6). Each cut the number of stops, from 4 of 18 to 1
+  of 18 at a 5 ns step, and the strongest ran 18 of 18 at a 10 ns step, but a copy of the sign-off
+  configuration with it then stopped in one of its first ten channel runs, at the flip-flop's clock
+  edge. The strong tails also move the comparator's threshold by up to about 1 mV through kickback,
+  which puts wrong bits into the comparator bench at -1 mV under second-order gear. The comparator
+  keeps its starved tail.
 - **Options kept.** No change to the circuit that the specification allows removed the failure
-  (doc/attempts/channel_transient_cost.rst lists the runs). The configuration keeps first-order gear
+  (doc/attempts/channel_transient_cost.rst lists the runs of six attempts). The configuration keeps first-order gear
   with reltol 1e-4 and trtol 1, and the channel decks a 5 ns maximum step, which keeps each step
   through the flip-flop's edges short. This costs about 920 time points per clock cycle. The
   channel transients stop at 275 us, which is enough for the preset, the first crossing and 256

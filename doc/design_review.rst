@@ -82,7 +82,7 @@ whose run does not pass yet says so and is listed in signoff/pending.
      - high
      - Not fixed. The tight options are what keeps the flip-flop's Newton iterates finite (L2).
        No cheaper setting ran every reproduction or channel run, so the row is listed in
-       signoff/pending after five recorded attempts. rshunt was dropped.
+       signoff/pending after six recorded attempts. rshunt was dropped.
      - .ci/run duration line; doc/attempts/channel_transient_cost.rst
    * - L2
      - With looser options, channel transients stop with "Timestep too small" at a clock edge or
@@ -92,8 +92,8 @@ whose run does not pass yet says so and is listed in signoff/pending.
        flip-flop's clock edges, and in the channel mostly at the comparator's decision while the
        master is transparent, its iterates grow through its gates to over 1,000 V on a
        lightly loaded internal node, and ngspice cannot recover from the NaN that follows. No
-       circuit change inside the specification removed it, so the options stay (design notes,
-       channel transients).
+       circuit change inside the specification removed it, and comparators that decide sooner
+       only cut the number of stops, so the options stay (design notes, channel transients).
      - every channel transient of the sign-off at every corner; reproduction runs in the design
        notes
    * - L3

@@ -4,7 +4,7 @@ Channel transient cost
 A 300 us channel transient at typical should take at most 60,000 accepted time points, so that CI
 fits in 30 minutes on 8 cores. The options that run every channel transient without a solver failure
 (first-order gear, reltol 1e-4, trtol 1, 5 ns maximum step) take 36,754 points for 40 us, about
-275,000 for 300 us. Five attempts to cut this failed, the last one only because of its kickback. The
+275,000 for 300 us. Six attempts to cut this failed. The
 scratch decks and model copies of these attempts were kept outside the repository and are not
 committed.
 
@@ -160,6 +160,62 @@ not adopted, because a strong tail is what let kickback flip a 1 mV decision (de
 comparator and DAC), and neither the comparator bench nor the conversion rows were run with it. A
 comparator that integrates on the starved pair and then regenerates on a current of its own is
 the next design step.
+
+Attempt 6: comparators that decide sooner, over more runs
+---------------------------------------------------------
+
+Attempt 5 left open whether a comparator that decides soon after the edge lets a cheaper setting
+run every channel transient. Three comparators were tried in scratch copies of the channel with the
+netlist of commit c46fa69 (A1 with sixteen driver units), over the same 18 runs of 100 us, with
+second-order gear at reltol 1e-4 and KLU. The comparator columns come from the comparator bench
+under the options in use (first-order gear, trtol 1).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Comparator
+     - Decision after the edge
+     - Maximum step
+     - Runs that stopped
+   * - Two stages: the starved pair integrates, a latch on its own 0.3u/1u tail regenerates
+     - 23 ns to 30 ns
+     - 5 ns
+     - 4 of 18, 16 ns to 20 ns after a rising edge, at the decision
+   * - One stage, 0.5u/0.5u tail
+     - 2.6 ns to 5.3 ns
+     - 5 ns
+     - 2 of 18, at slow, 3.5 ns and 4.5 ns after a rising edge
+   * - One stage, 0.5u/0.5u tail
+     - 2.6 ns to 5.3 ns
+     - 20 ns
+     - 6 of 18, each exactly at a rising clock edge
+   * - One stage, 1u/0.5u tail (attempt 5)
+     - 1.0 ns to 4.5 ns
+     - 5 ns
+     - 1 of 18, at slow, 3.4 ns after a rising edge
+   * - One stage, 1u/0.5u tail (attempt 5)
+     - 1.0 ns to 4.5 ns
+     - 10 ns
+     - none of 18, at about 19,200 points for 100 us
+
+The last setting would take about 53,000 points for a 275 us run, inside the 60,000 aimed at. A
+scratch copy of the whole sign-off configuration with that comparator and setting was started. Of
+the ten channel transients it had started, the typical 3 nA run at +0.6 of full scale stopped at
+102.0 us, at a falling clock edge, where the flip-flop takes the bit, and the copy was stopped
+there.
+
+The comparator bench also showed what the strong tails cost. With the 1u/0.5u tail under
+second-order gear, the -1 mV decision came out wrong at typical and at ff, 1.08 V and 105 C. Under
+the options in use it was right at +/-1 mV and +/-0.3 mV at typical, slow and fast, but wrong at
+-0.3 mV at ff, 1.08 V and 105 C, and at 0.1 mV at five of six corners. The starved comparator is
+right at 0.1 mV at typical, slow and ff, 1.08 V, 105 C. The two-stage comparator was right at
++/-1 mV at the three corners and at +/-0.3 mV at typical, with 0.4 mV to 0.8 mV of kickback and
+0.6 uA to 1.0 uA of supply.
+
+A sooner decision cuts the number of stops but removes none of them. A stop falls wherever a sharp
+transition on the way to or through the flip-flop meets a step that has grown since the last
+breakpoint, and over tens of thousands of clock edges some step always does. The comparator stays
+as it is.
 
 Best figure
 -----------
