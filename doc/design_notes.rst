@@ -97,7 +97,10 @@ nonlinearity on the extracted netlist at every corner, both ranges.
   key ran every bench but the modulator at its corners (``signoff sim``, commit 44ffeaa), and every
   row was met: offset -304 pA (3 sigma, 40 samples), noise 2.27 pA (a .noise estimate), supply
   current 21.5 uA, integrator phase margin 74.9 deg, start-up 0.75 us, and the preamp's own rows as
-  in signoff/preamp.toml. The conversion rows were not run on the extracted preamp.
+  in signoff/preamp.toml. The conversion rows were not run on the extracted preamp then. The CI
+  pre-check of commit 302b9cd ran every row on it: the worst densities read 1.30% of full scale at
+  typical (+0.6 of full scale, 3 nA range) against 0.88% on the schematic, and 0.40% at full scale,
+  slow. Both include up to about one count of window residue.
 
 - **Dummies in LVS.** The first dummy fingers shared a diffusion with a drain and had their gate on
   a rail, and LVS counted them as devices, because it drops only a device whose three terminals

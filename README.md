@@ -29,37 +29,37 @@ every bench that holds the preamp. The other blocks are schematics with estimate
 
 ## Results
 
-The figures below come from one `.ci/run` in a clean clone of commit 11b5a56, with an empty HOME.
-It took 6,459 s on 8 cores and passed: signoff/preamp.toml ended in SIGNOFF PASS, and
-signoff/cosmo_faraday.toml in SIGNOFF OPEN, because the model, decimator and flow rows are not
-built yet (signoff/pending). The first four rows are simulated on the extracted preamp in
-signoff/preamp.toml, and the rest on schematics in signoff/cosmo_faraday.toml. Every channel
-transient ran to its end with no solver failure. The noise figure is a `.noise` estimate of the
-preamp at its rest point.
+The figures below come from one `.ci/run` in a clean clone of commit 302b9cd, with an empty HOME.
+It passed: signoff/preamp.toml ended in SIGNOFF PASS, and signoff/cosmo_faraday.toml in SIGNOFF
+OPEN, because the model, decimator and flow rows are not built yet (signoff/pending). It printed a
+duration of 9,101 s on 8 cores, with two behaviour runs and two flow runs sharing the machine for
+part of it. Every row is simulated on the preamp's extracted netlist (fingers joined), with the other
+blocks as schematics. Every channel transient ran to its end with no solver failure. The noise
+figure is a `.noise` estimate of the preamp at its rest point.
 
-| Row | Limit | Worst | Where | Netlist |
-|---|---|---|---|---|
-| Transimpedance against nominal, each range | -40% to +40% | -39.91% | fast, 3 nA range | extracted |
-| -3 dB bandwidth with the 10 pF source | at least 1 kHz | 1289 Hz | slow, 3 nA range | extracted |
-| Preamp loop phase margin | at least 55 deg | 77.4 deg | fast, 30 nA range | extracted |
-| DC end-point nonlinearity, 11 inputs | at most 0.5% | 0.0039% | fast, 30 nA range | extracted |
-| Input-referred offset, 3 sigma of 40 samples | at most 750 pA | -355 pA | 1.08 V, 105 C | schematic |
-| Input-referred noise, 10 Hz to 1 kHz (.noise estimate) | at most 10 pA (6 pA stretch) | 2.40 pA | typical | schematic |
-| Supply current of the converting channel | at most 100 uA | 21.8 uA | typical, 1.2 V | schematic |
-| Integrator loop phase margin | at least 55 deg | 74.9 deg | fast | schematic |
-| Reference start-up, ramps of 1 us and 1 ms | at most 100 us | 0.75 us | slow, 1 us ramp | schematic |
-| Ones density against vp, 256 cycles, typical | at most 1.5% | 0.88% | 3 nA range, -0.3 of full scale | schematic |
-| Ones density against vp, 256 cycles, every corner | at most 3% | 2.13% | fast, 3 nA range, +0.6 of full scale | schematic |
-| Ones density at full scale, slow | at most 3% | 0.70% | 3 nA range, -1 of full scale | schematic |
+| Row | Limit | Worst | Where |
+|---|---|---|---|
+| Transimpedance against nominal, each range | -40% to +40% | -39.91% | fast, 3 nA range |
+| -3 dB bandwidth with the 10 pF source | at least 1 kHz | 1289 Hz | slow, 3 nA range |
+| Preamp loop phase margin | at least 55 deg | 77.4 deg | fast, 30 nA range |
+| DC end-point nonlinearity, 11 inputs | at most 0.5% | 0.0039% | fast, 30 nA range |
+| Input-referred offset, 3 sigma of 40 samples | at most 750 pA | -380 pA | 1.08 V, 105 C |
+| Input-referred noise, 10 Hz to 1 kHz (.noise estimate) | at most 10 pA (6 pA stretch) | 2.27 pA | typical |
+| Supply current of the converting channel | at most 100 uA | 21.5 uA | typical, 1.2 V |
+| Integrator loop phase margin | at least 55 deg | 74.9 deg | fast |
+| Reference start-up, ramps of 1 us and 1 ms | at most 100 us | 0.75 us | slow, 1 us ramp |
+| Ones density against vp, 256 cycles, typical | at most 1.5% | 1.30% | 3 nA range, +0.6 of full scale |
+| Ones density against vp, 256 cycles, every corner | at most 3% | 1.30% | typical, 3 nA range, +0.6 of full scale |
+| Ones density at full scale, slow | at most 3% | 0.40% | 3 nA range, +1 of full scale |
 
 Both planted faults were caught in that run: the layout fault (one R3b strip drawn to vcm) fails
 LVS, and the start-up device's gate on vdd fails the start-up row. The SNDR, model agreement,
 decimator bench and reset, and flow rows are not built yet.
 
-A scratch copy of the channel configuration with the preamp's layout key met every row except the
-conversion rows, which it did not run (design notes, preamp layout). The corner crossings
-(doc/corner_crossings.rst, extracted preamp) meet every row. The behaviour runs at slow and fast
-are in the design notes (channel behaviour).
+The density figures include up to about one count of window residue (1.1% of full scale). The
+typical one read 0.88% on the preamp schematic in the run before (commit 11b5a56). The corner
+crossings (doc/corner_crossings.rst, extracted preamp) meet every row. The behaviour runs at slow
+and fast are in the design notes (channel behaviour).
 
 ## Ports
 
