@@ -82,8 +82,8 @@ nonlinearity on the extracted netlist at every corner, both ranges.
   and the channel then has 199 PSP instances instead of 121. Under the flip-flop's solver options
   (channel transients below) that would have taken CI far past two hours, so the channel
   configuration kept the schematic preamp until the fingers were joined (next item). The
-  schematic has no estimated wire loads since the layout exists. The extraction shows 4.6 fF from iin to vss and 2.0 fF to vp, below the 20 fF that the
-  schematic used to carry.
+  schematic has no estimated wire loads since the layout exists. The extraction shows 4.6 fF from
+  iin to vss and 2.0 fF to vp, below the 20 fF that the schematic used to carry.
 - **Fingers joined.** layout/merge_fingers.py (``make extract``) joins the parallel fingers of
   Magic's netlist into one device each, with their junction areas and perimeters summed on the
   nets they touch, which leaves 27 MOS devices in the preamp. With that netlist the same 10 us run
@@ -246,18 +246,18 @@ Channel transients
 - **Sooner decisions do not remove the stops.** A two-stage comparator (the starved pair
   integrates, a latch on its own tail regenerates sharply 23 ns to 30 ns after the edge) and
   strong single-stage tails (decisions 1 ns to 5 ns after the edge) were run over the same 18
-  channel runs with second-order gear (attempt 6). Each cut the number of stops, from 4 of 18 to 1
-  of 18 at a 5 ns step, and the strongest ran 18 of 18 at a 10 ns step, but a copy of the sign-off
-  configuration with it then stopped in one of its first ten channel runs, at the flip-flop's clock
-  edge. The strong tails also move the comparator's threshold by up to about 1 mV through kickback,
-  which puts wrong bits into the comparator bench at -1 mV under second-order gear. The comparator
-  keeps its starved tail.
+  channel runs with second-order gear (attempt 6, schematics throughout). Each cut the number of
+  stops, from 4 of 18 to 1 of 18 at a 5 ns step, and the strongest ran 18 of 18 at a 10 ns step,
+  but a copy of the sign-off configuration with it then stopped in one of the ten channel runs it
+  had started, at the flip-flop's clock edge. The strong tails also move the comparator's
+  threshold by up to about 1 mV through kickback, which puts wrong bits into the comparator bench
+  at -1 mV under second-order gear. The comparator keeps its starved tail.
 - **Options kept.** No change to the circuit that the specification allows removed the failure
-  (doc/attempts/channel_transient_cost.rst lists the runs of six attempts). The configuration keeps first-order gear
-  with reltol 1e-4 and trtol 1, and the channel decks a 5 ns maximum step, which keeps each step
-  through the flip-flop's edges short. This costs about 920 time points per clock cycle. The
-  channel transients stop at 275 us, which is enough for the preset, the first crossing and 256
-  cycles.
+  (doc/attempts/channel_transient_cost.rst lists the runs of six attempts). The configuration
+  keeps first-order gear with reltol 1e-4 and trtol 1, and the channel decks a 5 ns maximum step,
+  which keeps each step through the flip-flop's edges short. This costs about 920 time points per
+  clock cycle. The channel transients stop at 275 us, which is enough for the preset, the first
+  crossing and 256 cycles.
 - **rshunt dropped.** rshunt 1e13 adds 0.1 pS to every node, far below the 0.2 uS that 1 fF gives
   at a 5 ns step, so it should not matter in a transient. Without it, 18 scratch channel runs of
   100 us (slow, fast and typical, both ranges, -0.6, 0 and +0.6 of full scale, commit 1f26c88

@@ -164,11 +164,11 @@ the next design step.
 Attempt 6: comparators that decide sooner, over more runs
 ---------------------------------------------------------
 
-Attempt 5 left open whether a comparator that decides soon after the edge lets a cheaper setting
-run every channel transient. Three comparators were tried in scratch copies of the channel with the
-netlist of commit c46fa69 (A1 with sixteen driver units), over the same 18 runs of 100 us, with
-second-order gear at reltol 1e-4 and KLU. The comparator columns come from the comparator bench
-under the options in use (first-order gear, trtol 1).
+Attempt 5 left open whether a comparator that decides soon after the edge lets a cheaper setting run
+every channel transient. Three comparators were tried in scratch copies of the channel with the
+netlist of commit c46fa69 (A1 with sixteen driver units, every block a schematic), over the same 18
+runs of 100 us, with second-order gear at reltol 1e-4 and KLU. The comparator columns come from the
+comparator bench under the options in use (first-order gear, trtol 1).
 
 .. list-table::
    :header-rows: 1
