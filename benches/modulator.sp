@@ -22,7 +22,7 @@ vrange_source range_source 0 {range_level}
 rrange range_source range 1k
 
 * CLOCK AND RESET
-vclock clock_source 0 pulse(0 {vdd} 0.5u 1n 1n 499n 1u)
+vclock clock_source 0 pulse(0 {vdd} {first_rising} 1n 1n {clock_period/2 - 1n} {clock_period})
 rclock clock_source clk 50
 vreset reset_source 0 pwl(0 0 0.3u 0 0.31u {vdd})
 rreset reset_source rst_n 1k
@@ -35,8 +35,7 @@ xdut vdd 0 iin range clk rst_n vcm vdac_lo vdac_hi dout channel
 
 * PRESET
 * The operating point would leave A2 at a rail, from which vi takes tens of cycles to return.
-* vi and the summing node are preset to vcm instead, so that A2 starts in its linear range, and the
-* count starts at the first rising crossing after 5 us.
+* vi and the summing node are preset to vcm instead, so that A2 starts in its linear range.
 .ic v(xdut.vi)=0.45 v(xdut.xintegrator.vx)=0.45
 
 * TRANSIMPEDANCE OF THIS CORNER
@@ -44,11 +43,13 @@ xdut vdd 0 iin range clk rst_n vcm vdac_lo vdac_hi dout channel
 * input current with this value, because the nominal one reads 1.67 times too small at fast.
 .dc iin {-0.5*full_scale_na*1e-9} {0.5001*full_scale_na*1e-9} {full_scale_na*1e-9}
 
-* KLU factors this channel about 10% faster than the default solver. It is set here and not in the
-* configuration, because it breaks .noise.
+* RUN
+* The command that places this deck sets the clock, stop_time (just past the counted window) and
+* max_step. KLU factors this channel about 10% faster than the default solver. It is set here and
+* not in the configuration, because it breaks .noise.
 .option klu
 .save v(clk) v(xdut.vi) v(vcm) v(xdut.vp) v(dout)
-.tran 5n 275u 0 5n
+.tran 5n {stop_time} 0 {max_step}
 
 .control
 set wr_singlescale

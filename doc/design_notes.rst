@@ -252,12 +252,20 @@ Channel transients
   had started, at the flip-flop's clock edge. The strong tails also move the comparator's
   threshold by up to about 1 mV through kickback, which puts wrong bits into the comparator bench
   at -1 mV under second-order gear. The comparator keeps its starved tail.
+- **Wrong bits from runs that finished.** Second-order gear with a 100 ns or a 5 ns maximum step,
+  with or without cshunt 1e-15, finished three of four full channel runs, but dout changed 27 ns
+  to 46 ns after a rising edge 5 to 19 times in each, at the comparator's decision, while the
+  flip-flop's slave should hold. The tight runs at the same points had none. The Newton excursions
+  that end other runs in NaN here settle the slave latch in its other state, and the run goes on
+  with a wrong bit. Those runs read 2% to 8% of full scale off the tight ones (attempt 7). A
+  finished run is therefore not a right one, and no cheap first pass was adopted. The modulator
+  bench now counts these stray transitions in every run, and the retiming rows hold them at zero.
 - **Options kept.** No change to the circuit that the specification allows removed the failure
   (doc/attempts/channel_transient_cost.rst lists the runs of six attempts). The configuration
   keeps first-order gear with reltol 1e-4 and trtol 1, and the channel decks a 5 ns maximum step,
-  which keeps each step through the flip-flop's edges short. This costs about 920 time points per
-  clock cycle. The channel transients stop at 275 us, which is enough for the preset, the first
-  crossing and 256 cycles.
+  which keeps each step through the flip-flop's edges short. This costs about 1,000 time points
+  per clock cycle. The channel transients stop at 258.6 us, half a period after the window's last
+  falling edge.
 - **rshunt dropped.** rshunt 1e13 adds 0.1 pS to every node, far below the 0.2 uS that 1 fF gives
   at a 5 ns step, so it should not matter in a transient. Without it, 18 scratch channel runs of
   100 us (slow, fast and typical, both ranges, -0.6, 0 and +0.6 of full scale, commit 1f26c88
@@ -275,3 +283,28 @@ Channel transients
   (about 0.8 of a count, 1.1% of full scale with Rin = 1.7 Rdac).
 - **Reference decoupling.** The bench references have 100 pF on vcm and 10 pF on each DAC level,
   as a board or a reference buffer would give them.
+
+Model
+-----
+
+model/modulator.sv steps the channel at every clock edge: the preamp's one-pole response towards
+its measured rest level minus Z times the input (clipped at A1's limits), the integrator's three
+currents reduced to one offset at vp (the vp at which the net current is zero with vd at vcm), A2's
+leak and limits, the comparator's offset, and the DAC half a period after the decision. One seeded
+Gaussian sample per clock carries the preamp's input noise, sized from its .noise estimate over
+10 Hz to 1 kHz. The modulator and sndr benches measure every parameter with three short decks
+(benches/model_*.sp) at their corner, in about a minute, and the model itself takes seconds.
+
+- **Agreement.** At typical, 3 nA, +0.6 of full scale the model read 0.67125 against 0.67102 from
+  the tight channel run of attempt 7, 0.08% of full scale apart (scratch run with the typical block
+  parameters).
+- **Density of a channel run against its residue.** The density error is now read over the 256 bits
+  between falling edges, corrected by vi at those edges with the step T (vd_high - vd_low) /
+  (Rdac Cint) of the block decks. The four tight runs of attempt 7 read 0.09% to 0.80% of full scale,
+  where the raw count between rising edges had read up to 1.30% in the last landing's CI.
+- **SNDR.** ``signoff sim`` of the sndr bench read 55.6 dB at slow, 105 C and 56.3 dB at typical
+  (model, 2^18 cycles, noise from a .noise estimate). The preamp's noise sets the floor. The planted
+  fault with Rin drawn as 7 strips read 17.1 dB.
+- **Header of the sndr bench.** The sndr rows carry no range, so the corner's header set no
+  full_scale_na and the block decks refused it. The bench now adds the 3 nA range to its copy of the
+  header.

@@ -2,8 +2,9 @@ Design review
 =============
 
 The plan was reviewed before design work by reading and calculation, and the cases below were
-found. A later reading of the plan added R1, the review of the first landing added L1 to L5, and
-the review of the plan's layout part added M2 and M3. Each row names the run or test that covers it; a row
+found. A later reading of the plan added R1, the review of the first landing added L1 to L5, the
+review of the plan's layout part added M1 to M5, and the review of the layout landing added N1 to
+N7. M5 belongs to the decimator, which is not built yet. Each row names the run or test that covers it; a row
 whose run does not pass yet says so and is listed in signoff/pending.
 
 .. list-table::
@@ -50,8 +51,9 @@ whose run does not pass yet says so and is listed in signoff/pending.
    * - D6
      - Started from the operating point, vi returns from a rail inside the counted window.
      - high
-     - vi and the summing node are preset to vcm, and the count starts at the first rising
-       crossing of vi through vcm after 5 us.
+     - vi and the summing node are preset to vcm. The count runs over the 256 bits between the
+       second falling edge and the 258th, corrected by vi at those edges (N4), so the start state
+       no longer enters the density.
      - conversion rows; tests of the density window
    * - D7
      - At fast the second pole of A1 can fall to twice the crossover.
@@ -81,8 +83,9 @@ whose run does not pass yet says so and is listed in signoff/pending.
        and CI took 76 minutes against the 30 it aims at.
      - high
      - Not fixed. The tight options are what keeps the flip-flop's Newton iterates finite (L2).
-       No cheaper setting ran every reproduction or channel run, so the row is listed in
-       signoff/pending after six recorded attempts. rshunt was dropped.
+       No cheaper setting ran every reproduction or channel run, and the runs that second-order
+       gear finished held wrong bits (N7), so the row is listed in signoff/pending after seven
+       recorded attempts. rshunt was dropped.
      - .ci/run duration line; doc/attempts/channel_transient_cost.rst
    * - L2
      - With looser options, channel transients stop with "Timestep too small" at a clock edge or
@@ -131,3 +134,65 @@ whose run does not pass yet says so and is listed in signoff/pending.
      - high
      - Z is centred with the common unit length, and whole-unit counts fix the ratio of 10.
      - transimpedance row of signoff/preamp.toml on the extracted preamp, both ranges
+   * - M1
+     - Model agreement sits at the count resolution, and a raw 256-cycle count carries up to one
+       count of window residue on each side.
+     - high
+     - Both sides count the same window and correct the count by vi at its ends (N4). The model's
+       density is converted with the transimpedance measured in the same run.
+     - model_agreement row; tests/test_measure.py (known densities, residue)
+   * - M4
+     - A model that puts A2's offset in the Rin current alone leaves most of it unmodelled.
+     - medium
+     - The integrator deck measures the vp at which the integrator's net current is zero with vd at
+       vcm, so A2's offset, Roff and the tap enter the model as one offset at vp.
+     - model_agreement row; tests/test_model.py (analytic balance)
+   * - N1
+     - CI took up to 94% of its 120-minute limit, and a clean clone on another machine of the same
+       kind took 8,667 s.
+     - high
+     - The model runs inside the modulator bench on its own runs, so model agreement adds no
+       transient. Each channel transient ends 0.6 us after its window (258.6 us). No cheaper
+       setting gives right results (N7), so the per-run cost fell only 6%, and the CI time stays
+       listed in signoff/pending.
+     - .ci/run duration line; doc/attempts/channel_transient_cost.rst, attempt 7
+   * - N2
+     - With the long rows first in the lock, the project's two full-scale runs start a partial
+       fourth wave.
+     - high
+     - The lock now puts the short rows first. The model's block decks take about a minute a run and
+       run at every corner.
+     - .ci/run duration line
+   * - N3
+     - A failure in the model's part of a modulator run voids its conversion figures after a whole
+       transient.
+     - high
+     - The command runs the block decks first, then the channel transient, then the model, and
+       exits non-zero on any failed simulation.
+     - modulator bench
+   * - N4
+     - A count between rising edges, corrected by vi at those edges, leaves half a bit at each end.
+     - medium
+     - The transistors' and the model's counts run between falling edges, where the DAC switches,
+       with vi read at the same edges.
+     - tests/test_measure.py (half-bit case at rising edges); conversion and model_agreement rows
+   * - N5
+     - A model that adds an input offset to the measured rest level counts A1's offset twice.
+     - medium
+     - The model takes the rest level and Z from the DC sweep and adds no input offset.
+     - tests/test_model.py (rest level at zero input); model_agreement row
+   * - N6
+     - Waiting for vi's first crossing and 20 cycles needs more cycles than the run holds.
+     - medium
+     - The count starts at a fixed falling edge after the preset, and a window that would end
+       after the record fails the run.
+     - tests/test_measure.py (short record); modulator bench
+   * - N7
+     - With looser options a held-out channel run stopped at a clock edge, and cshunt removed only
+       some stops.
+     - medium
+     - The channel decks keep the tight options. The runs that second-order gear finished held
+       wrong flip-flop bits at the comparator's decision and disagreed with the tight runs by 2% to
+       8% of full scale, so no cheap first pass was adopted. Every run prints its stray
+       transitions, which the retiming rows hold at zero.
+     - retiming rows; doc/attempts/channel_transient_cost.rst, attempt 7

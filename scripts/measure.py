@@ -7,6 +7,8 @@ import sys
 
 import numpy as np
 
+import conversion
+
 
 class MeasureError(Exception):
     pass
@@ -153,24 +155,31 @@ def nonlinearity_pct(inputs, outputs, full_scale):
 
 # DENSITY
 
-def density_window(time, clock, level, integrator, reference, cycles=256, after=0.0):
-    """Indices of the clock's rising edges that bound a window of cycles, starting at the
-    first rising edge after the integrator's first upward crossing of the reference past after."""
-    edges = crossings(time, clock, level)
-    starts = crossings(time, integrator - reference, 0.0)
-    starts = starts[starts > after]
-    if starts.size == 0:
-        raise MeasureError("the integrator output never rises through the reference")
-    first = int(np.searchsorted(edges, starts[0]))
-    if first + cycles >= edges.size:
-        raise MeasureError(f"the record holds {max(edges.size - first - 1, 0)} cycles after the crossing, not {cycles}")
-    return edges[first:first + cycles + 1]
+def window_count(time, clock, vi, bits, level, step):
+    """Ones that drive the DAC in the counted window, corrected by vi at the falling edges that
+    bound it, as (corrected ones, raw ones, window start, window end)."""
+    falling = crossings(time, clock, level, rising=False)
+    try:
+        first, last = conversion.window(falling, time[-1])
+        # The flip-flop takes the bit at each falling edge, so it is read a quarter period later.
+        sampled = np.interp(falling[first:last] + conversion.period() / 4, time, bits) > level
+        vi_start, vi_end = np.interp([falling[first], falling[last]], time, vi)
+        count = conversion.corrected_count(sampled, vi_start, vi_end, step)
+    except conversion.WindowError as error:
+        raise MeasureError(str(error)) from None
+    return count, int(np.count_nonzero(sampled)), falling[first], falling[last]
 
 
-def density(time, bits, level, edges):
-    """Share of ones of a bitstream sampled at each of edges but the last."""
-    sampled = np.interp(edges[:-1], time, bits)
-    return float(np.mean(sampled > level))
+def stray_transitions(time, clock, bits, level):
+    """Transitions of the DAC bit that do not follow a falling clock edge within a tenth of a period.
+
+    The flip-flop can only change on its clock, so each of these marks a wrong solution of the run.
+    """
+    falling = crossings(time, clock, level, rising=False)
+    changes = np.concatenate([crossings(time, bits, level), crossings(time, bits, level, rising=False)])
+    before = np.searchsorted(falling, changes, side="right") - 1
+    late = changes - falling[np.maximum(before, 0)]
+    return int(np.count_nonzero((before < 0) | (late > conversion.period() / 10)))
 
 
 def window_mean(time, signal, start, stop):
@@ -206,6 +215,32 @@ def density_error_pct(measured, rest, vp_mean, span, full_scale_volts):
     return (measured - expected) * span / full_scale_volts * 100, expected
 
 
+def channel_density(record, transfer, full_scale, vdd, step):
+    """Figures of one channel transient: its wrdata record (time, clock, vi, reference, vp, bits) and
+    the DC sweep of vp against the input current from the same deck."""
+    columns = read_wrdata(record)
+    time = columns[list(columns)[0]].real
+    clock, integrator, reference, vp, bits = (column(columns, name).real for name in ("clock", "vi", "reference", "vp", "bits"))
+    count, raw, start, stop = window_count(time, clock, integrator, bits, vdd / 2, step)
+    sweep = read_wrdata(transfer)
+    if len(sweep) < 2:
+        raise MeasureError("the transfer sweep needs input and output")
+    ohms = transimpedance(*list(sweep.values())[:2])
+    vp_mean = window_mean(time, vp, start, stop)
+    expected = conversion.expected_density(vp_mean, window_mean(time, reference, start, stop))
+    density = count / conversion.CYCLES
+    return {
+        "transimpedance_mohm": ohms / 1e6,
+        "density": density,
+        "raw_density": raw / conversion.CYCLES,
+        "expected_density": expected,
+        "vp_mean": vp_mean,
+        "window_start_us": start * 1e6,
+        "density_error_pct": abs(conversion.error_pct(density, expected, ohms * full_scale)),
+        "stray_transitions": stray_transitions(time, clock, bits, vdd / 2),
+    }
+
+
 # NOISE
 
 def noise_share_pct(vectors, within, suffix, total="onoise_spectrum"):
@@ -238,12 +273,9 @@ def main(argv=None):
     bits = commands.add_parser("density", help="columns: time and the vectors clock, vi, reference, vp, bits")
     bits.add_argument("file")
     bits.add_argument("--vdd", type=float, required=True)
-    bits.add_argument("--shift", type=float, required=True, help="designed rest-level shift of vp over vcm, V")
-    bits.add_argument("--span", type=float, required=True, help="change of vp from all zeros to all ones, V")
     bits.add_argument("--transfer", required=True, help="DC sweep of the same deck: input current, vp")
     bits.add_argument("--full-scale", type=float, required=True, help="full-scale input current, A")
-    bits.add_argument("--after", type=float, default=0.0, help="seconds to let pass before the window")
-    bits.add_argument("--cycles", type=int, default=256)
+    bits.add_argument("--step", type=float, required=True, help="fall of vi per one more than balance, V")
     share = commands.add_parser("noise-share", help="ascii raw file of the device noise densities")
     share.add_argument("file")
     share.add_argument("--within", required=True, help="part of the device names, such as xpreamp")
@@ -280,24 +312,9 @@ def main(argv=None):
                 raise MeasureError("linearity needs input and output")
             print(f"nonlinearity_pct = {nonlinearity_pct(columns[names[0]].real, columns[names[1]].real, arguments.full_scale):.6g}")
         else:
-            time = columns[names[0]].real
-            clock, integrator, reference, vp, dout = (column(columns, name).real for name in ("clock", "vi", "reference", "vp", "bits"))
-            edges = density_window(time, clock, arguments.vdd / 2, integrator, reference, arguments.cycles, arguments.after)
-            ones = density(time, dout, arguments.vdd / 2, edges)
-            rest = window_mean(time, reference, edges[0], edges[-1]) + arguments.shift
-            vp_mean = window_mean(time, vp, edges[0], edges[-1])
-            sweep = read_wrdata(arguments.transfer)
-            sweep_names = list(sweep)
-            if len(sweep_names) < 2:
-                raise MeasureError("the transfer sweep needs input and output")
-            ohms = transimpedance(sweep[sweep_names[0]], sweep[sweep_names[1]])
-            error, expected = density_error_pct(ones, rest, vp_mean, arguments.span, ohms * arguments.full_scale)
-            print(f"transimpedance_mohm = {ohms / 1e6:.6g}")
-            print(f"density = {ones:.6g}")
-            print(f"expected_density = {expected:.6g}")
-            print(f"vp_mean = {vp_mean:.6g}")
-            print(f"window_start_us = {edges[0] * 1e6:.6g}")
-            print(f"density_error_pct = {abs(error):.6g}")
+            figures = channel_density(arguments.file, arguments.transfer, arguments.full_scale, arguments.vdd, arguments.step)
+            for name, value in figures.items():
+                print(f"{name} = {value:.6g}")
     except MeasureError as error:
         print(f"measure.py: {error}", file=sys.stderr)
         return 1

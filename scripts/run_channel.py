@@ -6,7 +6,8 @@ import re
 import subprocess
 import sys
 
-SPAN = 1.02        # vp change from all zeros to all ones, V
+from conversion import SPAN
+
 RANGES = (3, 30)
 
 
@@ -31,9 +32,12 @@ def main():
         print("run_channel.py: the run printed no density or no transimpedance", file=sys.stderr)
         return 1
     ones = float(found[1])
+    modelled = re.search(r"\bmodel_density=([-+0-9.eE]+)", done.stdout)
     # Mid-scale sits at the preamp's rest level, so the read-back current includes the channel's offset.
     reading = (ones - 0.5) * SPAN / (float(ohms[1]) * 1e6)
     print(f"ones density = {ones:.4f}")
+    if modelled:
+        print(f"model's density over the same window = {float(modelled[1]):.4f}")
     print(f"input read back = {reading * 1e9:.4f} nA (applied {arguments.input_na:g} nA)")
     return 0
 

@@ -7,6 +7,7 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
+import conversion  # noqa: E402
 import measure  # noqa: E402
 
 CASES = Path(__file__).parent / "cases"
@@ -145,42 +146,97 @@ def test_straight_line_has_no_nonlinearity():
 
 # DENSITY
 
-def modulator_record(pattern, cycles=300, crossing_cycle=10.3, vdd=1.2, vp=0.5):
-    period, steps = 1e-6, 40
-    time = np.arange(cycles * steps) * period / steps
-    phase = (time / period) % 1
-    clock = np.where(phase < 0.5, 0.0, vdd)  # rising edge at mid period
-    index = (time / period).astype(int)
-    dout = np.array([vdd * pattern[i % len(pattern)] for i in index], float)
-    vi = 0.45 + 0.01 * np.sign(time / period - crossing_cycle)
-    vcm = np.full_like(time, 0.45)
-    return time, clock, vi, vcm, np.full_like(time, vp), dout
+def loop_record(density, cycles=260, vdd=1.2, step=0.15, vp=0.52, edge=1e-9):
+    """Waveforms of an ideal first-order loop whose input balances the given density of ones.
+
+    The comparator decides at each rising edge, the DAC takes the bit at the next falling edge, and
+    vi falls by step over a period for every one above the balance, as in the channel.
+    """
+    period, first = conversion.period(), conversion.FIRST_RISING_S
+    times, clock, vi, bits = [0.0], [0.0], [0.45], [0.0]
+    level, at, bit = 0.45, 0.0, 0
+    for cycle in range(cycles):
+        rising = first + cycle * period
+        falling = rising + period / 2
+        slope = -step / period * (bit - density)
+        level_rising = level + slope * (rising - at)
+        decision = 1 if level_rising > 0.45 else 0
+        level_falling = level_rising + slope * period / 2
+        times += [rising - edge, rising + edge, falling - edge, falling + edge]
+        clock += [0.0, vdd, vdd, 0.0]
+        vi += [level_rising - slope * edge, level_rising + slope * edge, level_falling - slope * edge, level_falling + slope * edge]
+        bits += [vdd * bit, vdd * bit, vdd * bit, vdd * decision]
+        # The first edge after reset is the first to pass a decision.
+        bit, level, at = decision, level_falling, falling
+        vi[-1] = level - step / period * (bit - density) * edge
+    time = np.array(times)
+    return time, np.array(clock), np.array(vi), np.full_like(time, 0.45), np.full_like(time, vp), np.array(bits)
 
 
-def test_density_known_answer():
-    time, clock, vi, vcm, vp, dout = modulator_record([1, 1, 1, 0])
-    edges = measure.density_window(time, clock, 0.6, vi, vcm)
-    assert edges.size == 257
-    assert edges[0] > 10.3e-6 and edges[0] < 11.6e-6
-    assert measure.density(time, dout, 0.6, edges) == pytest.approx(0.75)
+@pytest.mark.parametrize("density", [0.3, 0.61, 0.87])
+def test_window_count_known_answer(density):
+    time, clock, vi, vcm, vp, bits = loop_record(density)
+    count, raw, start, stop = measure.window_count(time, clock, vi, bits, 0.6, 0.15)
+    assert count / conversion.CYCLES == pytest.approx(density, abs=1e-5)
+    assert abs(raw - count) < 1.001
+    assert stop - start == pytest.approx(conversion.CYCLES * conversion.period())
 
 
-def test_density_counts_ones_not_zeros():
-    time, clock, vi, vcm, vp, dout = modulator_record([1, 0, 0, 0])
-    edges = measure.density_window(time, clock, 0.6, vi, vcm)
-    assert measure.density(time, dout, 0.6, edges) == pytest.approx(0.25)
+def test_window_count_corrects_the_residue():
+    # Over 256 cycles a density of 0.61 leaves a fraction of a count on Cint, so the raw count is off
+    # by it and the corrected one is not.
+    time, clock, vi, vcm, vp, bits = loop_record(0.61)
+    count, raw, start, stop = measure.window_count(time, clock, vi, bits, 0.6, 0.15)
+    assert raw != pytest.approx(count, abs=0.05)
 
 
-def test_density_window_starts_on_a_rising_crossing_only():
-    time, clock, vi, vcm, vp, dout = modulator_record([1, 0])
+def test_window_count_reads_vi_at_the_falling_edges():
+    # vi read at the rising edges, half a period early, leaves half a bit at each end of the window.
+    # At 0.3 the bits at the two ends differ, so the early reading is off by half a count.
+    time, clock, vi, vcm, vp, bits = loop_record(0.3)
+    count, _, _, _ = measure.window_count(time, clock, vi, bits, 0.6, 0.15)
+    inverted = 1.2 - clock
+    early, _, _, _ = measure.window_count(time, inverted, vi, bits, 0.6, 0.15)
+    assert abs(early - count) == pytest.approx(0.5, abs=0.01)
+
+
+def test_window_count_counts_ones_not_zeros():
+    time, clock, vi, vcm, vp, bits = loop_record(0.3)
+    count, _, _, _ = measure.window_count(time, clock, vi, 1.2 - bits, 0.6, 0.15)
+    assert count / conversion.CYCLES != pytest.approx(0.3, abs=0.05)
+
+
+def test_window_count_needs_the_right_step():
+    time, clock, vi, vcm, vp, bits = loop_record(0.61)
+    count, _, _, _ = measure.window_count(time, clock, vi, bits, 0.6, 0.15)
+    doubled, _, _, _ = measure.window_count(time, clock, vi, bits, 0.6, 0.30)
+    assert abs(doubled - count) > 0.05
+
+
+def test_window_that_ends_after_the_record_fails():
+    time, clock, vi, vcm, vp, bits = loop_record(0.5, cycles=257)
     with pytest.raises(measure.MeasureError):
-        measure.density_window(time, clock, 0.6, 2 * vcm - vi, vcm)
+        measure.window_count(time, clock, vi, bits, 0.6, 0.15)
 
 
-def test_short_record_fails():
-    time, clock, vi, vcm, vp, dout = modulator_record([1, 0], cycles=200)
-    with pytest.raises(measure.MeasureError):
-        measure.density_window(time, clock, 0.6, vi, vcm)
+def test_bits_that_follow_the_falling_edges_are_not_stray():
+    time, clock, vi, vcm, vp, bits = loop_record(0.3)
+    assert measure.stray_transitions(time, clock, bits, 0.6) == 0
+
+
+def test_bit_that_changes_at_the_decision_is_stray():
+    # A bit that flips 30 ns after a rising edge, as a wrong solution of the flip-flop did.
+    time, clock, vi, vcm, vp, bits = loop_record(0.3)
+    rising = conversion.FIRST_RISING_S + 100 * conversion.period()
+    inside = (time > rising + 30e-9) & (time < rising + conversion.period() / 2 - 2e-9)
+    extra = np.array([rising + 29e-9, rising + 31e-9])
+    order = np.argsort(np.concatenate([time, extra]))
+    level = np.interp(rising, time, bits)
+    glitched = np.where(inside, 1.2 - level, bits)
+    glitched = np.concatenate([glitched, [level, 1.2 - level]])[order]
+    time, clock = np.concatenate([time, extra])[order], np.interp(np.concatenate([time, extra])[order], time, clock)
+    assert measure.stray_transitions(time, clock, glitched, 0.6) >= 1
+    assert measure.stray_transitions(time, 1.2 - clock, glitched, 0.6) > 100
 
 
 def test_density_error_in_percent_of_full_scale():
@@ -200,6 +256,12 @@ def test_density_error_sign_follows_vp():
     assert low == pytest.approx(0.2 * 1.02 / 0.3 * 100)
 
 
+def test_error_of_unequal_densities_in_either_order():
+    # 0.01 of density at 1.02 V span over 0.3 V of full scale is 3.4%, with the sign of the order.
+    assert conversion.error_pct(0.51, 0.50, 0.3) == pytest.approx(3.4)
+    assert conversion.error_pct(0.50, 0.51, 0.3) == pytest.approx(-3.4)
+
+
 def transfer_sweep(path, ohms, full_scale=3e-9, rest=0.525):
     inputs = np.array([-0.5, 0.5]) * full_scale
     write(path, ["i(iin)", "vp"], np.column_stack([inputs, rest - ohms * inputs]))
@@ -210,15 +272,23 @@ def density_values(done):
     return {name: float(value) for name, value in (line.split(" = ") for line in done.stdout.strip().split("\n"))}
 
 
+def write_record(path, density, vp):
+    time, clock, vi, vcm, vp, bits = loop_record(density, vp=vp)
+    write(path, ["time", "clock", "vi", "reference", "vp", "bits"], np.column_stack([time, clock, vi, vcm, vp, bits]))
+
+
+def density_run(tmp_path, density=0.5, vp=0.525, ohms=100e6, step=0.15):
+    write_record(tmp_path / "modulator.dat", density, vp)
+    transfer_sweep(tmp_path / "transfer.dat", ohms)
+    return run("density", tmp_path / "modulator.dat", "--vdd", 1.2, "--transfer", tmp_path / "transfer.dat",
+               "--full-scale", 3e-9, "--step", step)
+
+
 def test_density_command_line(tmp_path):
-    time, clock, vi, vcm, vp, dout = modulator_record([1, 1, 0, 0], vp=0.52)
-    path = tmp_path / "modulator.dat"
-    write(path, ["time", "clock", "vi", "reference", "vp", "bits"], np.column_stack([time, clock, vi, vcm, vp, dout]))
-    transfer_sweep(tmp_path / "transfer.dat", 100e6)
-    done = run("density", path, "--vdd", 1.2, "--shift", 0.07, "--span", 1.02, "--transfer", tmp_path / "transfer.dat", "--full-scale", 3e-9)
-    values = density_values(done)
-    assert values["density"] == pytest.approx(0.5)
-    assert values["density_error_pct"] == pytest.approx(0, abs=1e-6)
+    values = density_values(density_run(tmp_path))
+    assert values["density"] == pytest.approx(0.5, abs=1e-6)
+    assert values["expected_density"] == pytest.approx(0.5)
+    assert values["density_error_pct"] == pytest.approx(0, abs=1e-3)
     assert values["transimpedance_mohm"] == pytest.approx(100)
 
 
@@ -226,13 +296,8 @@ def test_density_command_line(tmp_path):
 def test_density_error_uses_the_measured_transimpedance(tmp_path, ohms):
     # A density of 0.75 where vp calls for 0.5 is 0.255 V of vp. At 60 MOhm that is 141.7% of 3 nA,
     # at 140 MOhm 60.7%; the nominal 100 MOhm would read 85% in both cases.
-    time, clock, vi, vcm, vp, dout = modulator_record([1, 1, 1, 0], vp=0.52)
-    path = tmp_path / "modulator.dat"
-    write(path, ["time", "clock", "vi", "reference", "vp", "bits"], np.column_stack([time, clock, vi, vcm, vp, dout]))
-    transfer_sweep(tmp_path / "transfer.dat", ohms)
-    done = run("density", path, "--vdd", 1.2, "--shift", 0.07, "--span", 1.02, "--transfer", tmp_path / "transfer.dat", "--full-scale", 3e-9)
-    values = density_values(done)
-    assert values["density_error_pct"] == pytest.approx(0.25 * 1.02 / (ohms * 3e-9) * 100, rel=1e-5)
+    values = density_values(density_run(tmp_path, density=0.75, ohms=ohms))
+    assert values["density_error_pct"] == pytest.approx(0.25 * 1.02 / (ohms * 3e-9) * 100, rel=1e-4)
 
 
 def test_transimpedance_known_answer_in_either_order():
@@ -250,13 +315,12 @@ def test_transimpedance_of_a_swapped_sign_fails():
 
 @pytest.mark.parametrize("text", [None, "", "i(iin) vp\n1e-9 0.4\n", "i(iin) vp\n-1e-9 0.6\n1e-9 x\n"])
 def test_density_command_line_needs_its_transfer_sweep(tmp_path, text):
-    time, clock, vi, vcm, vp, dout = modulator_record([1, 1, 0, 0], vp=0.52)
     path = tmp_path / "modulator.dat"
-    write(path, ["time", "clock", "vi", "reference", "vp", "bits"], np.column_stack([time, clock, vi, vcm, vp, dout]))
+    write_record(path, 0.5, 0.525)
     sweep = tmp_path / "transfer.dat"
     if text is not None:
         sweep.write_text(text)
-    done = run("density", path, "--vdd", 1.2, "--shift", 0.07, "--span", 1.02, "--transfer", sweep, "--full-scale", 3e-9)
+    done = run("density", path, "--vdd", 1.2, "--transfer", sweep, "--full-scale", 3e-9, "--step", 0.15)
     assert done.returncode != 0 and "density_error_pct" not in done.stdout
 
 
@@ -264,7 +328,7 @@ def test_density_command_line_needs_its_columns(tmp_path):
     path = tmp_path / "modulator.dat"
     write(path, ["time", "clk", "vi"], [[0, 0, 0], [1, 1, 1], [2, 0, 1]])
     transfer_sweep(tmp_path / "transfer.dat", 100e6)
-    done = run("density", path, "--vdd", 1.2, "--shift", 0.07, "--span", 1.02, "--transfer", tmp_path / "transfer.dat", "--full-scale", 3e-9)
+    done = run("density", path, "--vdd", 1.2, "--transfer", tmp_path / "transfer.dat", "--full-scale", 3e-9, "--step", 0.15)
     assert done.returncode != 0 and "density_error_pct" not in done.stdout
 
 

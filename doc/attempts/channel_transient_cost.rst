@@ -4,9 +4,8 @@ Channel transient cost
 A 300 us channel transient at typical should take at most 60,000 accepted time points, so that CI
 fits in 30 minutes on 8 cores. The options that run every channel transient without a solver failure
 (first-order gear, reltol 1e-4, trtol 1, 5 ns maximum step) take 36,754 points for 40 us, about
-275,000 for 300 us. Six attempts to cut this failed. The
-scratch decks and model copies of these attempts were kept outside the repository and are not
-committed.
+275,000 for 300 us. Seven attempts to cut this failed. The scratch decks and model copies of
+these attempts were kept outside the repository and are not committed.
 
 The failure mechanism is in the design notes (channel transients): at the retiming flip-flop's
 clock edges the kit's PSP model, which has no Newton limiting, lets iterates reach several volts on
@@ -217,9 +216,61 @@ transition on the way to or through the flip-flop meets a step that has grown si
 breakpoint, and over tens of thousands of clock edges some step always does. The comparator stays
 as it is.
 
+Attempt 7: a cheap first pass with a tight fallback
+---------------------------------------------------
+
+The plan allowed a cheap first pass, with the tight options rerun only where ngspice stops, if both
+settings agree within 0.1% of full scale on runs that both finish. Both settings were run on the
+new modulator deck (258.6 us, window of 256 cycles from the second falling edge, extracted preamp
+with joined fingers) at four points: typical 3 nA +0.6, typical 30 nA -0.3, slow 3 nA -0.6 and
+fast 30 nA +0.6 of full scale, four to ten runs side by side on 8 cores. Densities are corrected by
+vi at the falling edges with a step of 0.15 V. A stray transition is a change of dout that does not
+follow a falling clock edge within 100 ns.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Options (reltol 1e-4)
+     - Points
+     - CPU time
+     - Result
+   * - first-order gear, trtol 1, 5 ns, cshunt 1e-15 (tight)
+     - 253,113 to 274,789
+     - 1,275 s to 1,390 s
+     - 4 of 4 finished, no stray transition, density error 0.09% to 0.80%
+   * - second-order gear, 100 ns, cshunt 1e-15 (cheap)
+     - 30,648 to 31,439
+     - 160 s to 173 s
+     - slow stopped at 165.6 us; the other three finished with 9 to 19 stray transitions and
+       density errors of 2.2% to 8.0%
+   * - second-order gear, 100 ns, no cshunt
+     - 31,827
+     - 190 s
+     - typical 3 nA finished with 5 stray transitions, 0.86%
+   * - second-order gear, 5 ns, no cshunt
+     - 74,430
+     - 271 s
+     - typical 3 nA finished with 5 stray transitions, 3.0%
+   * - second-order gear, trtol 1, 5 ns or 20 ns
+     - 
+     - 
+     - typical 3 nA stopped at both steps
+
+Every stray transition fell 27 ns to 46 ns after a rising edge, at the comparator's decision, while
+the flip-flop's slave should hold. The same Newton excursions that end other runs in NaN here end
+in a converged but wrong state of the slave latch, and the run goes on with a wrong bit. So a run
+that finishes under a cheaper setting is not a valid solution, and the settings disagree by 2% to
+8% of full scale where 0.1% was asked. The first pass was not adopted. The runs of earlier attempts
+were judged by their stops alone, so their finished runs may hold such bits too.
+
+Two things were kept. Each channel transient now ends 0.6 us after its window, at 258.6 us instead
+of 275 us (6% fewer points). The modulator bench prints stray_transitions for every run, and the
+project's rows hold it at zero, so a wrong solution can no longer pass as a figure.
+
 Best figure
 -----------
 
-About 275,000 points for a 300 us channel transient at typical (10,426 accepted points for 10 us).
-The CI of the last landing took 6,761 s on 8 cores, against the 30 minutes aimed at. The item stays
-listed in signoff/pending.
+About 260,000 points and 1,300 s to 1,400 s of CPU time for a 258.6 us channel transient under the
+tight options (attempt 7, four runs side by side). A 275 us run under the same options was not
+rerun beside them; scaled by length it would take about 1,450 s, so each run now costs about 94%
+of the old one, against the half that was asked. The item stays listed in signoff/pending.

@@ -80,21 +80,22 @@ and falls by the input current times the transimpedance.
 ## Running it
 
 The project needs these tools, all present on the chip machines: ngspice (45 or later), the IHP
-SG13G2 kit under `$PDK_ROOT`, GNU make, Python 3.11 or later, and `signoff`, the sign-off command
-that judges every row of the specification. Only a run that ends in `SIGNOFF PASS` is signed off;
+SG13G2 kit under `$PDK_ROOT`, Icarus Verilog (13 or later, for the model), GNU make, Python 3.11
+or later, and `signoff`, the sign-off command that judges every row of the specification. Only a run that ends in `SIGNOFF PASS` is signed off;
 `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`.
 
 Two commands set up and run a fresh machine from a clone:
 
 ```
-python3 -m venv .venv && .venv/bin/pip install -r requirements.txt && make run PYTHON=.venv/bin/python IIN=1 RANGE=3
+python3 -m venv .venv && .venv/bin/pip install -r requirements.txt && PATH=$PWD/.venv/bin:$PATH make run IIN=1 RANGE=3
 python3 -m venv .venv && .venv/bin/pip install -r requirements.txt && PATH=$PWD/.venv/bin:$PATH make test
 ```
 
 `make run` draws the preamp and converts a DC input of `IIN` nA on the `RANGE` nA range with the
-transistor channel at the typical corner, and prints the ones density and the current read back
-from it. One such run takes about half an hour, because the channel transients need tight
-solver options around the retiming flip-flop (doc/design_notes.rst, channel transients).
+transistor channel at the typical corner, and prints the ones density, the model's density over
+the same window and the current read back from it. One such run takes about half an hour, because
+the channel transients need tight solver options around the retiming flip-flop
+(doc/design_notes.rst, channel transients).
 `make test` runs the measurement tests, draws and extracts the preamp (`make extract`), then runs
 `signoff run` on signoff/preamp.toml and signoff/cosmo_faraday.toml, and prints `signoff/pending`.
 `make bench NAME=transimpedance CORNER=slow` runs one bench at one corner. `make crossings` runs each
@@ -109,9 +110,10 @@ and on any verdict but SIGNOFF PASS or SIGNOFF OPEN, and prints its own duration
 | Folder | Contents |
 |---|---|
 | circuits | one SPICE subcircuit per block, and channel.spice that joins them |
+| model | the real-number SystemVerilog model of the channel and its Icarus testbench |
 | layout | the gdstk script of the preamp core, its plot script, and the script that joins the fingers of its extracted netlist |
 | benches | ngspice decks, one per bench of the sign-off configuration |
-| scripts | measurement code used as post scripts of the benches, and the run helper |
+| scripts | the modulator and sndr command benches, the model's block-deck runner, measurement code used by the benches, and the run helper |
 | signoff | the configurations (channel and drawn preamp), the locked limits and the pending list |
 | crossings, behaviour | configurations run outside CI by make targets |
 | tests | pytest tests of the measurement code, planted faults |
