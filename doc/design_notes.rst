@@ -295,14 +295,14 @@ Gaussian sample per clock carries the preamp's input noise, sized from its .nois
 10 Hz to 1 kHz. The modulator and sndr benches measure every parameter with three short decks
 (benches/model_*.sp) at their corner, in about a minute, and the model itself takes seconds.
 
-- **Agreement.** At typical, 3 nA, +0.6 of full scale the model read 0.67125 against 0.67102 from
-  the tight channel run of attempt 7, 0.08% of full scale apart (scratch run with the typical block
-  parameters).
+- **Agreement.** In the CI of commit 8e8a363 the model's density lay 0.004% to 0.13% of full scale
+  from the transistors' at the ten typical points, and within 0.07% at slow and 0.20% at fast,
+  where the figure is printed but not judged.
 - **Density of a channel run against its residue.** The density error is now read over the 256 bits
   between falling edges, corrected by vi at those edges with the step T (vd_high - vd_low) /
   (Rdac Cint) of the block decks. The four tight runs of attempt 7 read 0.09% to 0.80% of full scale,
   where the raw count between rising edges had read up to 1.30% in the last landing's CI.
-- **SNDR.** ``signoff sim`` of the sndr bench read 55.6 dB at slow, 105 C and 56.3 dB at typical
+- **SNDR.** In the same CI the sndr bench read 55.8 dB at slow, 105 C and 56.3 dB at typical
   (model, 2^18 cycles, noise from a .noise estimate). The preamp's noise sets the floor. The planted
   fault with Rin drawn as 7 strips read 17.1 dB.
 - **Header of the sndr bench.** The sndr rows carry no range, so the corner's header set no

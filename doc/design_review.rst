@@ -153,8 +153,8 @@ whose run does not pass yet says so and is listed in signoff/pending.
      - high
      - The model runs inside the modulator bench on its own runs, so model agreement adds no
        transient. Each channel transient ends 0.6 us after its window (258.6 us). No cheaper
-       setting gives right results (N7), so the per-run cost fell only 6%, and the CI time stays
-       listed in signoff/pending.
+       setting gives right results (N7), so the per-run cost fell only 6%. CI took 5,460 s on a
+       clean clone of commit 8e8a363, just over 90 minutes, and stays listed in signoff/pending.
      - .ci/run duration line; doc/attempts/channel_transient_cost.rst, attempt 7
    * - N2
      - With the long rows first in the lock, the project's two full-scale runs start a partial

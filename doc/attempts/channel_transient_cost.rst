@@ -273,4 +273,7 @@ Best figure
 About 260,000 points and 1,300 s to 1,400 s of CPU time for a 258.6 us channel transient under the
 tight options (attempt 7, four runs side by side). A 275 us run under the same options was not
 rerun beside them; scaled by length it would take about 1,450 s, so each run now costs about 94%
-of the old one, against the half that was asked. The item stays listed in signoff/pending.
+of the old one, against the half that was asked. In the clean-clone CI of commit 8e8a363, with
+the machine otherwise idle, each wave of eight channel transients took 25 to 28 minutes and the
+whole run 5,460 s, just over the 90 minutes that the project holds CI to. The last landing had
+taken 6,689 s. The item stays listed in signoff/pending.

@@ -29,37 +29,45 @@ every bench that holds the preamp. The other blocks are schematics with estimate
 
 ## Results
 
-The figures below come from one `.ci/run` in a clean clone of commit 302b9cd, with an empty HOME.
-It passed: signoff/preamp.toml ended in SIGNOFF PASS, and signoff/cosmo_faraday.toml in SIGNOFF
-OPEN, because the model, decimator and flow rows are not built yet (signoff/pending). It printed a
-duration of 9,101 s on 8 cores, with two behaviour runs and two flow runs sharing the machine for
-part of it. Every row is simulated on the preamp's extracted netlist (fingers joined), with the other
-blocks as schematics. Every channel transient ran to its end with no solver failure. The noise
-figure is a `.noise` estimate of the preamp at its rest point.
+The figures below come from one `.ci/run` in a clean clone of commit 8e8a363, with an empty HOME
+and nothing else running on the 8 cores. It passed and printed a duration of 5,460 s, just over
+the 90 minutes that the project holds CI to (signoff/pending, channel_transient_cost).
+signoff/preamp.toml ended in SIGNOFF PASS, and signoff/cosmo_faraday.toml in SIGNOFF OPEN, because
+the decimator and flow rows are not built yet (signoff/pending). Every transistor figure is
+simulated on the preamp's extracted netlist (fingers joined), with the other blocks as schematics,
+and every one of the 24 channel transients ran to its end with no solver failure and no stray
+flip-flop transition. The noise figure is a `.noise` estimate of the preamp at its rest point. The
+SNDR figures come from the model, with its parameters measured by block decks at the same corner
+and its noise sized from a `.noise` estimate.
 
-| Row | Limit | Worst | Where |
-|---|---|---|---|
-| Transimpedance against nominal, each range | -40% to +40% | -39.91% | fast, 3 nA range |
-| -3 dB bandwidth with the 10 pF source | at least 1 kHz | 1289 Hz | slow, 3 nA range |
-| Preamp loop phase margin | at least 55 deg | 77.4 deg | fast, 30 nA range |
-| DC end-point nonlinearity, 11 inputs | at most 0.5% | 0.0039% | fast, 30 nA range |
-| Input-referred offset, 3 sigma of 40 samples | at most 750 pA | -380 pA | 1.08 V, 105 C |
-| Input-referred noise, 10 Hz to 1 kHz (.noise estimate) | at most 10 pA (6 pA stretch) | 2.27 pA | typical |
-| Supply current of the converting channel | at most 100 uA | 21.5 uA | typical, 1.2 V |
-| Integrator loop phase margin | at least 55 deg | 74.9 deg | fast |
-| Reference start-up, ramps of 1 us and 1 ms | at most 100 us | 0.75 us | slow, 1 us ramp |
-| Ones density against vp, 256 cycles, typical | at most 1.5% | 1.30% | 3 nA range, +0.6 of full scale |
-| Ones density against vp, 256 cycles, every corner | at most 3% | 1.30% | typical, 3 nA range, +0.6 of full scale |
-| Ones density at full scale, slow | at most 3% | 0.40% | 3 nA range, +1 of full scale |
+| Row | Limit | Worst | Where | Source |
+|---|---|---|---|---|
+| Transimpedance against nominal, each range | -40% to +40% | -39.91% | fast, 3 nA range | extracted preamp |
+| -3 dB bandwidth with the 10 pF source | at least 1 kHz | 1289 Hz | slow, 3 nA range | extracted preamp |
+| Preamp loop phase margin | at least 55 deg | 77.4 deg | fast, 30 nA range | extracted preamp |
+| DC end-point nonlinearity, 11 inputs | at most 0.5% | 0.0039% | fast, 30 nA range | extracted preamp |
+| Input-referred offset, 3 sigma of 40 samples | at most 750 pA | -380 pA | 1.08 V, 105 C | extracted preamp, schematic integrator |
+| Input-referred noise, 10 Hz to 1 kHz (.noise estimate) | at most 10 pA (6 pA stretch) | 2.27 pA | typical | extracted preamp, schematic integrator |
+| Supply current of the converting channel | at most 100 uA | 21.5 uA | typical, 1.2 V | channel, extracted preamp |
+| Integrator loop phase margin | at least 55 deg | 74.9 deg | fast | schematic |
+| Reference start-up, ramps of 1 us and 1 ms | at most 100 us | 0.75 us | slow, 1 us ramp | schematic |
+| SNDR in 1 kHz, -1 dBFS 200 Hz sine, 3 nA range | at least 42 dB | 55.8 dB | slow, 105 C | model |
+| SNDR, stretch | at least 50 dB | 56.3 dB | typical | model |
+| Ones density against vp, 256 cycles, typical | at most 1.5% | 0.28% | 3 nA range, -0.3 of full scale | channel, extracted preamp |
+| Ones density against vp, 256 cycles, every corner | at most 3% | 0.71% | fast, 30 nA range, +0.6 of full scale | channel, extracted preamp |
+| Model density against the transistors', typical | at most 2% | 0.13% | 3 nA range, -0.3 of full scale | model and channel, same window |
+| Ones density at full scale, slow | at most 3% | 0.073% | 3 nA range, +1 of full scale | channel, extracted preamp |
+| Stray flip-flop transitions, every channel transient | 0 | 0 | all 24 runs | channel, extracted preamp |
 
-Both planted faults were caught in that run: the layout fault (one R3b strip drawn to vcm) fails
-LVS, and the start-up device's gate on vdd fails the start-up row. The SNDR, model agreement,
-decimator bench and reset, and flow rows are not built yet.
+The three planted faults were caught in that run: the layout fault (one R3b strip drawn to vcm)
+fails LVS, the start-up device's gate on vdd fails the start-up row, and Rin drawn as 7 strips
+instead of 17 brings the model's SNDR down to fail the sndr row. The decimator bench and reset and
+the flow rows are not built yet.
 
-The density figures include up to about one count of window residue (1.1% of full scale). The
-typical one read 0.88% on the preamp schematic in the run before (commit 11b5a56). The corner
-crossings (doc/corner_crossings.rst, extracted preamp) meet every row. The behaviour runs at slow
-and fast are in the design notes (channel behaviour).
+The densities are counted over the 256 bits between two falling clock edges, where the DAC
+switches, and corrected by vi at those edges, so they hold no window residue. The last landing's
+raw counts read up to 1.30%. The corner crossings (doc/corner_crossings.rst, extracted preamp) meet
+every row. The behaviour runs at slow and fast are in the design notes (channel behaviour).
 
 ## Ports
 
