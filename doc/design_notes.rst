@@ -264,7 +264,7 @@ Channel transients
   (doc/attempts/channel_transient_cost.rst lists the runs of six attempts). The configuration
   keeps first-order gear with reltol 1e-4 and trtol 1, and the channel decks a 5 ns maximum step,
   which keeps each step through the flip-flop's edges short. This costs about 1,000 time points
-  per clock cycle. The channel transients stop at 258.6 us, half a period after the window's last
+  per clock cycle (270,882 to 275,579 points a run in the CI of commit 8e8a363). The channel transients stop at 258.6 us, half a period after the window's last
   falling edge.
 - **rshunt dropped.** rshunt 1e13 adds 0.1 pS to every node, far below the 0.2 uS that 1 fF gives
   at a 5 ns step, so it should not matter in a transient. Without it, 18 scratch channel runs of

@@ -2,7 +2,6 @@
 """Command bench modulator: block decks for the model, the transistor channel, then the model over the same window."""
 
 import os
-import re
 import subprocess
 import sys
 from pathlib import Path
@@ -19,7 +18,6 @@ MODEL_SEED = 1
 # Tight options, the only ones that ran every channel transient (design notes, channel transients).
 # The header carries first-order gear, reltol 1e-4 and trtol 1 from the configuration.
 MAX_STEP = "5n"
-STOPS = re.compile(r"^.*(?:^\s*error\b|\berror:|timestep too small|failed!|aborted|doanalyses).*$", re.IGNORECASE | re.MULTILINE)
 
 
 class BenchError(Exception):
@@ -55,11 +53,10 @@ def run_channel(text, folder):
     done = subprocess.run(["ngspice", "-b", "modulator.sp"], cwd=folder, capture_output=True, text=True)
     log = done.stdout + done.stderr
     (folder / "modulator.log").write_text(log)
-    # The operating point warns of a singular matrix on rhigh's inner nodes before gmin stepping
-    # finds it, so that warning alone does not fail the run.
-    failure = STOPS.search(log)
-    if done.returncode != 0 or failure:
-        raise BenchError(f"the channel transient failed: {failure[0].strip() if failure else f'status {done.returncode}'}")
+    try:
+        parameters.check_log("modulator.sp", done.returncode, log)
+    except parameters.ParameterError as error:
+        raise BenchError(f"the channel transient failed: {error}") from None
     for name in ("modulator.dat", "modulator_transfer.dat"):
         if not (folder / name).is_file():
             raise BenchError(f"the channel run wrote no {name}")
