@@ -4,10 +4,12 @@ PYTHON ?= python3
 PYTHON_EXE ?= python3
 CORNER ?= typical
 NAME ?= modulator
+RUN ?= build/signoff/cosmo_faraday
+DECIMATOR_GDS := build/flow/results/ihp-sg13g2/sinc2_decimator/base/6_final.gds
 RANGE ?= 3
 IIN ?= 1
 
-.PHONY: run test pytest signoff pending bench comparator layout layout-plot extract crossings behaviour clean
+.PHONY: run test pytest signoff pending bench comparator layout layout-plot extract decimator flow datasheet crossings behaviour clean
 
 # Converts a DC input of IIN nA on the RANGE nA range with the transistor channel at typical.
 run: extract
@@ -46,8 +48,28 @@ extract: layout
 	signoff extract $(PREAMP) preamp
 	$(PYTHON) layout/merge_fingers.py build/extracted/preamp.spice build/extracted/preamp_merged.spice
 
-layout-plot: layout
-	$(PYTHON_EXE) layout/plot_preamp.py build/gds/preamp.gds doc/preamp_layout.png
+# KLayout pictures of the preamp and the routed decimator, framed for doc/plots by datasheet_plots.py
+layout-plot: layout flow
+	$(PYTHON_EXE) layout/plot_layout.py build/gds/preamp.gds build/plots/preamp_layout.png
+	$(PYTHON_EXE) layout/plot_layout.py $(DECIMATOR_GDS) build/plots/decimator_layout.png
+
+# The cocotb bench and reset test of the decimator, and its OpenROAD flow, alone
+decimator: extract
+	signoff sim $(CONFIG) decimator --corner typical
+
+flow:
+	bash flow/run.sh
+
+# Datasheet curves and characteristics. The preamp, recovery and sndr benches run again at each
+# corner. The channel densities and the table come from a whole signoff run of cosmo_faraday in RUN,
+# which RUN_NAME describes (for example "the clean-clone CI of commit abc1234"). Needs matplotlib
+# (requirements-doc.txt).
+datasheet: extract layout-plot
+	@test -n "$(RUN_NAME)" || { echo "set RUN_NAME to the run that made $(RUN)"; exit 1; }
+	signoff sim $(CONFIG) closed_loop transfer noise sndr preamp_recovery --corner typical,slow,fast --out build/datasheet
+	$(PYTHON) scripts/datasheet_plots.py --sim build/datasheet --run $(RUN) --out doc/plots \
+		--preamp-layout build/plots/preamp_layout.png --decimator-layout build/plots/decimator_layout.png
+	$(PYTHON) scripts/datasheet_table.py $(RUN)/spec/values.csv --run "$(RUN_NAME)" --out doc/characteristics.rst
 
 # The table is written whatever the verdict, and the verdict's exit status is kept.
 crossings: layout

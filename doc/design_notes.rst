@@ -284,6 +284,13 @@ Channel transients
 - **Reference decoupling.** The bench references have 100 pF on vcm and 10 pF on each DAC level,
   as a board or a reference buffer would give them.
 
+- **Supply bench length.** The supply bench's 60 us channel transient took 5 min 23 s on one core,
+  the longest run of the CI queue's short phase, and the worker that takes it starts its three long
+  runs that much later. Averages of the supply current over 20 us windows from 3 us to 60 us agreed
+  within 0.06% at every corner (scratch run of the working tree, extra measurements in the 60 us
+  deck), so the deck now stops at 25 us and averages from 5 us. It takes 2 min 17 s, and read
+  21.45 uA at typical, as before.
+
 Model
 -----
 
@@ -308,3 +315,62 @@ Gaussian sample per clock carries the preamp's input noise, sized from its .nois
 - **Header of the sndr bench.** The sndr rows carry no range, so the corner's header set no
   full_scale_na and the block decks refused it. The bench now adds the 3 nA range to its copy of the
   header.
+
+Decimator and flow
+------------------
+
+rtl/sinc2_decimator.sv holds two running sums of bit_in, a frame counter and two combs at the word
+rate, all 17 bits wide and modulo 2^17. The combs take the second sum including the frame's last
+bit, so the first word after reset reads 32,896 at all ones and every later word 65,536. The word
+is valid from the second on, and the datasheet says so. The decimator has no reset synchroniser of
+its own, so rst_n must be released from a register on clk, and flow/constraint.sdc times it that
+way.
+
+- **Input check against the model.** The cocotb bench (tests/decimator, scripts/decimator_bench.py)
+  compares every word exactly with a Python sinc2 of the same bits, and from the second word on
+  with the triangle-weighted sum of the density that the model's noise-free transfer calls for.
+  The bound is 739 counts at typical: 512 for the loop (vi spans at most two integrator steps at
+  the DAC edges, and the triangle turns a span into 256 times it), 130 for A2's leak and 97 for six
+  sigma of the model's noise. The worst distance seen was 56 counts. A factor of 2, a swapped sign
+  or a one-frame slip are thousands of counts off.
+- **Planted comb slip.** tests/faults/decimator_comb_holds_old_sum.patch makes the second comb hold
+  the sum before the frame's last bit. Every word from the second on then exceeds the sinc2 by the
+  ones of the previous frame. The exact check finds 57 failures. The input check alone does not,
+  because the error (up to 211 counts in that run) lies inside its bound.
+- **Core size.** A 100 um core would have been 149% full with 10,743 um2 of cells, so the core is
+  140 um in a 180 um die, with the power ring in the 20 um between.
+- **Routing time.** On the platform's own tracks global routing alone took 3 minutes. Tracks at
+  0.48 um by 0.42 um on Metal1 to Metal5 (flow/tracks.tcl) and a layer adjustment of 0.3 brought it
+  to 30 s. The whole flow takes about 3 minutes on one core, and pin access (about 25 s in global
+  and again in detailed routing) sets most of the rest.
+- **Cell area.** ABC's area script cut the synthesised cell area from 12,682 um2 to 10,070 um2.
+  Timing at 1 MHz does not need the delay script.
+- **Hold.** The removal path of rst_n and the hold paths to data and valid have zero minimum delay
+  in the constraints, and the flow buffers them. The worst hold slack is 0.12 ns at the fast corner,
+  on the frame counter's own bit.
+- **Parasitics.** The flow writes one SPEF, at its typical extraction, and both corners are timed
+  on it (flow/timing.tcl, one Liberty corner loaded at a time, 5% derate). Slack at maximum RC at
+  slow and minimum RC at fast is not computed. With 490 ns of setup slack only hold could be
+  affected, and this has not been checked.
+- **Fill cells.** This version of the flow places fill cells after detailed routing, not before
+  it. They hold no decap cells, and the route stays clean.
+
+Preamp recovery
+---------------
+
+benches/preamp_recovery.sp ramps the supply, vcm and the range pin together over 10 us, so the
+transient starts from the operating point at vdd = 0 with the sensor and every node at 0 V, and no
+initial condition or switch is needed. The input then steps to four times full scale for 200 us
+and back. scripts/measure.py reads each time to vp staying within 1% of full scale of its final
+reading (the mean of the last 100 us before the next event), and fails a run whose reading still
+moves or lies away from the deck's own DC solution.
+
+- **Direction of the overload.** A negative overload rails vp high and is the slower one at slow
+  (702 us against 662 us on the 3 nA range, sim run of the working tree), so the overload row runs
+  both signs.
+- **Singular matrix at the DC sweep.** The first operating point of the sweep warns of a singular
+  matrix at two inner nodes of R1's strip chain in the extracted preamp. Dynamic gmin stepping
+  resolves it, the sweep is smooth, and the transient shows no such warning.
+- **vbp load.** The preamp's vbp carries only its own load here, not the integrator's and the
+  comparator's. That moves the bias start-up by a few microseconds, which is small against the 40 us
+  to 830 us measured.

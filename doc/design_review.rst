@@ -4,8 +4,8 @@ Design review
 The plan was reviewed before design work by reading and calculation, and the cases below were
 found. A later reading of the plan added R1, the review of the first landing added L1 to L5, the
 review of the plan's layout part added M1 to M5, and the review of the layout landing added N1 to
-N7. M5 belongs to the decimator, which is not built yet. Each row names the run or test that covers it; a row
-whose run does not pass yet says so and is listed in signoff/pending.
+N7. Each row names the run or test that covers it; a row whose run does not pass yet says so and
+is listed in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -106,8 +106,11 @@ whose run does not pass yet says so and is listed in signoff/pending.
        slow and fast ran to their end without a solver failure. The range change recovered at both
        corners and power-up at fast, but power-up at slow and overload at both corners had not
        settled when their decks ended, because vp settles with a 120 us time constant after a
-       rail. The decks are now longer, and those runs are listed in signoff/pending.
-     - make behaviour (design notes, channel behaviour); tests/test_recovery.py
+       rail. The decks are now longer, and those runs are listed in signoff/pending. The preamp
+       alone is taken through power-up and an overload of either sign at every corner in CI, and
+       its times are on the datasheet.
+     - make behaviour (design notes, channel behaviour); tests/test_recovery.py; preamp_power_up
+       and preamp_overload_recovery rows (stretch, printed); tests/test_measure.py
    * - L4
      - The transimpedance window is 0.146% wide in ratio at each end, so any difference between
        Magic's extracted rhigh length and the schematic's moves Z out of it.
@@ -147,6 +150,14 @@ whose run does not pass yet says so and is listed in signoff/pending.
      - The integrator deck measures the vp at which the integrator's net current is zero with vd at
        vcm, so A2's offset, Roff and the tap enter the model as one offset at vp.
      - model_agreement row; tests/test_model.py (analytic balance)
+   * - M5
+     - The first decimator word after reset holds half the filter's memory (32,896 at all ones), so
+       an input check on every word fails on correct RTL.
+     - low
+     - The cocotb bench checks every word exactly against a reference sinc2 of the same bits, and
+       checks against the model's input from the second word on. The datasheet tells the system to
+       discard the first word.
+     - decimator_bench row; tests/test_decimator_bench.py (32,896, then 65,536 at all ones)
    * - N1
      - CI took up to 94% of its 120-minute limit, and a clean clone on another machine of the same
        kind took 8,667 s.

@@ -113,6 +113,92 @@ def settle_time(time, supply, current, tolerance=0.05, supply_share=0.9, least_c
     return max(settled - start[0], 0.0)
 
 
+# RECOVERY
+
+def excursion(time, signal):
+    """(start, end) of the excursion of signal away from its final value: the first crossing outwards
+    and the last crossing back through the level halfway to its farthest point."""
+    final = signal[-1]
+    peak = signal[np.argmax(np.abs(signal - final))]
+    if peak == final:
+        raise MeasureError("the input never leaves its final value")
+    level = (final + peak) / 2
+    outwards = crossings(time, signal, level, rising=peak > final)
+    back = crossings(time, signal, level, rising=peak < final)
+    if outwards.size == 0 or back.size == 0 or back[-1] <= outwards[0]:
+        raise MeasureError("the input does not return from its excursion")
+    return outwards[0], back[-1]
+
+
+def recovery_time(time, signal, start, stop, band, hold, expected=None):
+    """Seconds from start to signal staying within band of its final reading, the mean over the last
+    hold seconds before stop.
+
+    The final reading must be settled: a signal that still moves by more than a tenth of band within
+    that window fails, and so does a reading more than a quarter of band away from expected (the DC
+    solution at the same input), which catches an output stuck at a rail.
+    """
+    if len(time) < 2 or np.any(np.diff(time) <= 0):
+        raise MeasureError("time must rise from row to row")
+    if not band > 0:
+        raise MeasureError(f"the band must be positive, not {band:.4g}")
+    if stop - hold <= start:
+        raise MeasureError(f"the event at {start * 1e6:.6g} us leaves no {hold * 1e6:.6g} us before {stop * 1e6:.6g} us")
+    window = (time >= stop - hold) & (time <= stop)
+    final = window_mean(time, signal, stop - hold, stop)
+    drift = float(np.max(np.abs(signal[window] - final)))
+    if drift > band / 10:
+        raise MeasureError(f"not settled: the signal moves {drift:.4g} from its mean in the {hold * 1e6:.6g} us "
+                           f"before {stop * 1e6:.6g} us, against a band of {band:.4g}")
+    if expected is not None and abs(final - expected) > band / 4:
+        raise MeasureError(f"not settled: the reading at {stop * 1e6:.6g} us is {final:.6g}, and the DC solution "
+                           f"{expected:.6g}, against a band of {band:.4g}")
+
+    indices = np.nonzero((time >= start) & (time <= stop))[0]
+    excess = np.abs(signal[indices] - final) - band
+    outside = np.nonzero(excess > 0)[0]
+    if outside.size == 0:
+        return 0.0
+    last = outside[-1]
+    before, after = indices[last], indices[last + 1]
+    share = excess[last] / (excess[last] - excess[last + 1])
+    settled = time[before] + share * (time[after] - time[before])
+    return max(float(settled - start), 0.0)
+
+
+def preamp_recovery(record, transfer, full_scale, hold, supply_share=0.9, band_share=0.01):
+    """Power-up and overload recovery of the preamp, in seconds, from its transient record (time,
+    supply, input, vp) and the DC sweep of vp against the input current from the same deck.
+
+    Power-up runs from the supply reaching supply_share of its final value to the start of the
+    overload, and the recovery from the input's return to the end of the record. The band is
+    band_share of full scale at the transimpedance of the sweep.
+    """
+    columns = read_wrdata(record)
+    time = columns[list(columns)[0]].real
+    supply, current, vp = (column(columns, name).real for name in ("supply", "input", "vp"))
+    sweep = read_wrdata(transfer)
+    if len(sweep) < 2:
+        raise MeasureError("the transfer sweep needs input and output")
+    inputs, outputs = (values.real for values in list(sweep.values())[:2])
+    ohms = transimpedance(inputs, outputs)
+    band = band_share * ohms * full_scale
+
+    rising = crossings(time, supply, supply_share * supply[-1])
+    if rising.size == 0:
+        raise MeasureError("the supply never reaches its final value")
+    overload, back = excursion(time, current)
+    applied = current[-1]
+    if not inputs.min() <= applied <= inputs.max():
+        raise MeasureError(f"the input {applied:.4g} A lies outside the DC sweep")
+    order = np.argsort(inputs)
+    expected = float(np.interp(applied, inputs[order], outputs[order]))
+    return {
+        "power_up": recovery_time(time, vp, rising[0], overload, band, hold, expected),
+        "overload_recovery": recovery_time(time, vp, back, time[-1], band, hold, expected),
+    }
+
+
 # LOOP GAIN
 
 def phase_margin(frequency, loop_gain):
@@ -276,6 +362,11 @@ def main(argv=None):
     bits.add_argument("--transfer", required=True, help="DC sweep of the same deck: input current, vp")
     bits.add_argument("--full-scale", type=float, required=True, help="full-scale input current, A")
     bits.add_argument("--step", type=float, required=True, help="fall of vi per one more than balance, V")
+    recovery = commands.add_parser("recovery", help="columns: time and the vectors supply, input, vp")
+    recovery.add_argument("file")
+    recovery.add_argument("--transfer", required=True, help="DC sweep of the same deck: input current, vp")
+    recovery.add_argument("--full-scale", type=float, required=True, help="full-scale input current, A")
+    recovery.add_argument("--hold", type=float, default=100e-6, help="window that gives the final reading, s")
     share = commands.add_parser("noise-share", help="ascii raw file of the device noise densities")
     share.add_argument("file")
     share.add_argument("--within", required=True, help="part of the device names, such as xpreamp")
@@ -311,6 +402,10 @@ def main(argv=None):
             if len(names) < 2:
                 raise MeasureError("linearity needs input and output")
             print(f"nonlinearity_pct = {nonlinearity_pct(columns[names[0]].real, columns[names[1]].real, arguments.full_scale):.6g}")
+        elif arguments.command == "recovery":
+            times = preamp_recovery(arguments.file, arguments.transfer, arguments.full_scale, arguments.hold)
+            print(f"power_up_us = {times['power_up'] * 1e6:.6g}")
+            print(f"overload_recovery_us = {times['overload_recovery'] * 1e6:.6g}")
         else:
             figures = channel_density(arguments.file, arguments.transfer, arguments.full_scale, arguments.vdd, arguments.step)
             for name, value in figures.items():

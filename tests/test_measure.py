@@ -387,3 +387,132 @@ def test_garbled_raw_file_fails(tmp_path, cut):
     path.write_text(text)
     done = run("noise-share", path, "--within", "xpreamp", "--suffix", ".nr1")
     assert done.returncode != 0 and "noise_share_pct" not in done.stdout
+
+
+# PREAMP RECOVERY
+
+TAU = 100e-6
+BAND = 0.01 * 100e6 * 3e-9
+TO_BAND = TAU * math.log(0.3 / BAND)  # 100 us times ln(100), from 0.3 V off the final value
+
+
+def exponential(time, start, final, offset, tau=TAU):
+    return np.where(time < start, final + offset, final + offset * np.exp(-(time - start) / tau))
+
+
+@pytest.mark.parametrize("offset", [0.3, -0.3])
+def test_recovery_time_known_answer(offset):
+    time = np.linspace(0, 2e-3, 4001)
+    signal = exponential(time, 200e-6, 0.4, offset)
+    seconds = measure.recovery_time(time, signal, 150e-6, 2e-3, BAND, 100e-6)
+    assert seconds == pytest.approx(50e-6 + TO_BAND, rel=0.01)
+
+
+def test_recovery_time_follows_the_band():
+    time = np.linspace(0, 2e-3, 4001)
+    signal = exponential(time, 0, 0.4, 0.3)
+    narrow = measure.recovery_time(time, signal, 0, 2e-3, BAND / 2, 100e-6)
+    assert narrow - measure.recovery_time(time, signal, 0, 2e-3, BAND, 100e-6) == pytest.approx(TAU * math.log(2), rel=0.01)
+
+
+def test_recovery_time_inside_the_band_is_zero():
+    time = np.linspace(0, 1e-3, 2001)
+    signal = exponential(time, 0, 0.4, BAND / 2)
+    assert measure.recovery_time(time, signal, 0, 1e-3, BAND, 100e-6) == 0
+
+
+def test_recovery_time_of_a_slow_signal_fails():
+    time = np.linspace(0, 1e-3, 2001)
+    signal = exponential(time, 0, 0.4, 0.3, tau=10 * TAU)
+    with pytest.raises(measure.MeasureError, match="not settled"):
+        measure.recovery_time(time, signal, 0, 1e-3, BAND, 100e-6)
+
+
+def test_recovery_time_of_a_signal_stuck_at_a_rail_fails():
+    time = np.linspace(0, 1e-3, 2001)
+    with pytest.raises(measure.MeasureError, match="DC solution"):
+        measure.recovery_time(time, np.full_like(time, 0.015), 0, 1e-3, BAND, 100e-6, expected=0.4)
+
+
+def test_recovery_time_needs_a_hold_window_after_the_event():
+    time = np.linspace(0, 1e-3, 2001)
+    with pytest.raises(measure.MeasureError):
+        measure.recovery_time(time, np.full_like(time, 0.4), 950e-6, 1e-3, BAND, 100e-6)
+
+
+@pytest.mark.parametrize("overload", [4, -4])
+def test_excursion_finds_the_overload_in_either_direction(overload):
+    time = np.linspace(0, 1e-3, 1001)
+    current = np.where((time > 300e-6) & (time < 500e-6), overload * 3e-9, 0.9e-9)
+    start, end = measure.excursion(time, current)
+    assert start == pytest.approx(300.5e-6, abs=1e-6) and end == pytest.approx(500e-6, abs=1e-6)
+
+
+def recovery_record(first, second, stop=3e-3, overload=4):
+    """Supply ramp to 1.2 V over 10 us, 0.3 of 3 nA, and 4 times full scale from 1.5 ms to 1.7 ms.
+    vp settles from first (V off its final value) after 9 us, and from second after 1.7 ms."""
+    time = np.linspace(0, stop, int(stop / 0.5e-6) + 1)
+    supply = np.clip(time / 10e-6, 0, 1) * 1.2
+    overloaded = (time > 1.5e-3) & (time < 1.7e-3)
+    current = np.where(overloaded, overload * 3e-9, 0.9e-9)
+    power_up = exponential(time, 9e-6, 0.4, first)
+    recovery = exponential(time, 1.7e-3, 0.4, second)
+    vp = np.where(time <= 1.5e-3, power_up, np.where(overloaded, 0.4 + second, recovery))
+    return np.column_stack([time, supply, current, vp])
+
+
+def write_transfer(path, ohms=100e6, rest=0.49):
+    inputs = np.linspace(-1.5e-9, 1.5e-9, 11)
+    write(path, ["i-sweep", "v(vp)"], np.column_stack([inputs, rest - ohms * inputs]))
+
+
+@pytest.mark.parametrize("first, second", [(0.3, -0.3), (-0.3, 0.3)])
+def test_recovery_command_line_in_either_order(tmp_path, first, second):
+    write(tmp_path / "recovery.dat", ["time", "supply", "input", "vp"], recovery_record(first, second))
+    write_transfer(tmp_path / "transfer.dat")
+    done = run("recovery", tmp_path / "recovery.dat", "--transfer", tmp_path / "transfer.dat", "--full-scale", 3e-9)
+    assert done.returncode == 0, done.stderr
+    values = {name: float(value) for name, value in (line.split(" = ") for line in done.stdout.strip().split("\n"))}
+    assert values["power_up_us"] == pytest.approx(TO_BAND * 1e6, rel=0.01)
+    assert values["overload_recovery_us"] == pytest.approx(TO_BAND * 1e6, rel=0.01)
+
+
+def test_recovery_band_follows_the_measured_transimpedance(tmp_path):
+    write(tmp_path / "recovery.dat", ["time", "supply", "input", "vp"], recovery_record(0.3, -0.3))
+    write_transfer(tmp_path / "transfer.dat", ohms=200e6, rest=0.58)
+    done = run("recovery", tmp_path / "recovery.dat", "--transfer", tmp_path / "transfer.dat", "--full-scale", 3e-9)
+    assert done.returncode == 0, done.stderr
+    power_up = float(done.stdout.split("\n")[0].split("=")[1])
+    assert power_up == pytest.approx((TO_BAND - TAU * math.log(2)) * 1e6, rel=0.01)
+
+
+def test_recovery_that_never_settles_fails_on_the_command_line(tmp_path):
+    record = recovery_record(0.3, -0.3)
+    record[:, 3] = np.where(record[:, 0] < 1.7e-3, record[:, 3], 0.015)
+    write(tmp_path / "recovery.dat", ["time", "supply", "input", "vp"], record)
+    write_transfer(tmp_path / "transfer.dat")
+    done = run("recovery", tmp_path / "recovery.dat", "--transfer", tmp_path / "transfer.dat", "--full-scale", 3e-9)
+    assert done.returncode != 0 and "overload_recovery_us" not in done.stdout
+
+
+def test_recovery_cut_short_fails_on_the_command_line(tmp_path):
+    write(tmp_path / "recovery.dat", ["time", "supply", "input", "vp"], recovery_record(0.3, -0.3, stop=1.9e-3))
+    write_transfer(tmp_path / "transfer.dat")
+    done = run("recovery", tmp_path / "recovery.dat", "--transfer", tmp_path / "transfer.dat", "--full-scale", 3e-9)
+    assert done.returncode != 0 and "overload_recovery_us" not in done.stdout
+
+
+@pytest.mark.parametrize("broken", ["missing", "garbled", "transfer", "column"])
+def test_recovery_needs_its_files(tmp_path, broken):
+    record = tmp_path / "recovery.dat"
+    names = ["time", "supply", "current", "vp"] if broken == "column" else ["time", "supply", "input", "vp"]
+    write(record, names, recovery_record(0.3, -0.3))
+    write_transfer(tmp_path / "transfer.dat")
+    if broken == "missing":
+        record.unlink()
+    elif broken == "garbled":
+        record.write_text(record.read_text()[:-40] + "x\n")
+    elif broken == "transfer":
+        (tmp_path / "transfer.dat").unlink()
+    done = run("recovery", record, "--transfer", tmp_path / "transfer.dat", "--full-scale", 3e-9)
+    assert done.returncode != 0 and "power_up_us" not in done.stdout

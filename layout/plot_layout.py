@@ -15,6 +15,7 @@ SHOWN = [
     (8, 0, 0x0050ff, 5),    # Metal1
     (10, 0, 0xc000c0, 9),   # Metal2
     (30, 0, 0x00a0a0, 9),   # Metal3
+    (50, 0, 0xe0a000, 5),   # Metal4
     (67, 0, 0x806000, 1),   # Metal5
     (36, 0, 0x606060, 2),   # MIM
     (126, 0, 0x202020, 1),  # TopMetal1
@@ -23,7 +24,7 @@ SHOWN = [
 
 def main():
     gds = Path(sys.argv[1] if len(sys.argv) > 1 else ROOT / "build" / "gds" / "preamp.gds")
-    png = Path(sys.argv[2] if len(sys.argv) > 2 else ROOT / "doc" / "preamp_layout.png")
+    png = Path(sys.argv[2] if len(sys.argv) > 2 else ROOT / "doc" / "plots" / "preamp_layout.png")
     view = lay.LayoutView()
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")

@@ -2,24 +2,28 @@
 
 cosmo-faraday is the current-input front end of an ion-mobility gas detector on IHP SG13G2. It
 digitises a Faraday-plate current of +/-3 nA or +/-30 nA full scale, chosen by the range pin, over a
-1 kHz band. A transimpedance preamp with a resistive T-network turns the current into a voltage,
-and a first-order continuous-time delta-sigma loop turns that voltage into a 1 MHz bitstream. Every
-block from the input pin to the bitstream is transistor-level analog on sg13_lv MOS, rhigh and
-cap_cmim, with a retiming flip-flop from sg13g2_stdcell.
+1 kHz band, into 17-bit words at 3.906 kS/s. A transimpedance preamp with a resistive T-network
+turns the current into a voltage, a first-order continuous-time delta-sigma loop turns that voltage
+into a 1 MHz bitstream, and a sinc2 decimator by 256 turns the bitstream into words. Every block
+from the input pin to the bitstream is transistor-level analog on sg13_lv MOS, rhigh and cap_cmim,
+with a retiming flip-flop from sg13g2_stdcell. The decimator is synthesised SystemVerilog, placed
+and routed by the kit's stock OpenROAD flow.
+
+The datasheet is [doc/datasheet.rst](doc/datasheet.rst).
 
 ```
             vcm                         vdac_lo  vdac_hi
              |                             |        |
- iin ---+--[ preamp ]-- vp --[ integrator ]-- vi --[ comparator ]-- decision --[ DFF ]-- dout
+ iin ---+--[ preamp ]-- vp --[ integrator ]-- vi --[ comparator ]-- decision --[ DFF ]-- dout --[ sinc2 / 256 ]-- data, valid
         |  A1, T-network, Cf    Rin, Rdac, Roff, Cint, A2   StrongARM, SR latch   sg13g2_dfrbp_1
       10 pF   range pin                     ^                                         | q, q_n
      (bench)                                +------ vd --[ dac ] (two transmission gates)
  [ bias ]  beta multiplier with start-up, vbp to A1 and A2
 ```
 
-![Preamp core layout](doc/preamp_layout.png)
+![Preamp core layout](doc/plots/preamp_layout.png)
 
-The preamp core is drawn (layout/preamp.py, plotted by layout/plot_preamp.py): A1 in rows with its
+The preamp core is drawn (layout/preamp.py, plotted by layout/plot_layout.py): A1 in rows with its
 input pair in common centroid, the T-network and tap divider as one array of 41 equal rhigh strips,
 Cf with its top plate on iin, and the range switch under R3b. signoff/preamp.toml checks it with
 the kit's KLayout DRC and Magic/netgen LVS and judges the rows that the specification asks on
@@ -88,9 +92,12 @@ and falls by the input current times the transimpedance.
 ## Running it
 
 The project needs these tools, all present on the chip machines: ngspice (45 or later), the IHP
-SG13G2 kit under `$PDK_ROOT`, Icarus Verilog (13 or later, for the model), GNU make, Python 3.11
-or later, and `signoff`, the sign-off command that judges every row of the specification. Only a run that ends in `SIGNOFF PASS` is signed off;
-`SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`.
+SG13G2 kit under `$PDK_ROOT`, Icarus Verilog (13 or later, for the model and the decimator's
+benches), OpenROAD with Yosys and the OpenROAD flow scripts under `$FLOW_HOME` (for the decimator's
+flow), GNU make, Python 3.11 or later with the packages of requirements.txt (cocotb among them),
+and `signoff`, the sign-off command that judges every row of the specification. Only a run whose
+last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is listed in
+`signoff/pending`.
 
 Two commands set up and run a fresh machine from a clone:
 
@@ -106,7 +113,11 @@ the channel transients need tight solver options around the retiming flip-flop
 (doc/design_notes.rst, channel transients).
 `make test` runs the measurement tests, draws and extracts the preamp (`make extract`), then runs
 `signoff run` on signoff/preamp.toml and signoff/cosmo_faraday.toml, and prints `signoff/pending`.
-`make bench NAME=transimpedance CORNER=slow` runs one bench at one corner. `make crossings` runs each
+`make bench NAME=transimpedance CORNER=slow` runs one bench at one corner. `make decimator` runs the
+decimator's cocotb bench and reset test, and `make flow` its OpenROAD flow (about 3 minutes).
+`make datasheet RUN_NAME=...` reruns the preamp, recovery and sndr benches at each corner and
+writes the datasheet's plots and characteristics table from them and from the whole signoff run in
+build/signoff/cosmo_faraday (it needs matplotlib, requirements-doc.txt). `make crossings` runs each
 block's shortest benches at the corner crossings outside CI and writes doc/corner_crossings.rst, and
 `make behaviour` runs the power-up, range-change and overload decks of the channel at slow and fast
 outside CI, one to four hours a run. Both simulate the preamp's extracted netlist. CI runs
@@ -118,11 +129,13 @@ and on any verdict but SIGNOFF PASS or SIGNOFF OPEN, and prints its own duration
 | Folder | Contents |
 |---|---|
 | circuits | one SPICE subcircuit per block, and channel.spice that joins them |
+| rtl | the sinc2 decimator |
 | model | the real-number SystemVerilog model of the channel and its Icarus testbench |
-| layout | the gdstk script of the preamp core, its plot script, and the script that joins the fingers of its extracted netlist |
+| layout | the gdstk script of the preamp core, the layout plot script, and the script that joins the fingers of its extracted netlist |
+| flow | the OpenROAD flow script of the decimator, its configuration, constraints and sign-off timing script |
 | benches | ngspice decks, one per bench of the sign-off configuration |
-| scripts | the modulator and sndr command benches, the model's block-deck runner, measurement code used by the benches, and the run helper |
+| scripts | the modulator, sndr and decimator command benches, the model's block-deck runner, measurement code used by the benches, the flow's report reader, the datasheet generators and the run helper |
 | signoff | the configurations (channel and drawn preamp), the locked limits and the pending list |
 | crossings, behaviour | configurations run outside CI by make targets |
-| tests | pytest tests of the measurement code, planted faults |
-| doc | design review table, design notes, corner crossings, attempts on unmet items, layout plot |
+| tests | pytest tests of the measurement code, the decimator's cocotb bench and reset testbench (tests/decimator), test inputs (cases), planted faults |
+| doc | datasheet with its plots and generated characteristics table, design review table, design notes, corner crossings, attempts on unmet items |
