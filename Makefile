@@ -67,7 +67,7 @@ flow:
 datasheet: extract layout-plot
 	@test -n "$(RUN_NAME)" || { echo "set RUN_NAME to the run that made $(RUN)"; exit 1; }
 	signoff sim $(CONFIG) closed_loop transfer noise sndr preamp_recovery --corner typical,slow,fast --out build/datasheet
-	$(PYTHON) scripts/datasheet_plots.py --sim build/datasheet --run $(RUN) --out doc/plots \
+	$(PYTHON) scripts/datasheet_plots.py --sim build/datasheet --run $(RUN) --run-name "$(RUN_NAME)" --out doc/plots \
 		--preamp-layout build/plots/preamp_layout.png --decimator-layout build/plots/decimator_layout.png
 	$(PYTHON) scripts/datasheet_table.py $(RUN)/spec/values.csv --run "$(RUN_NAME)" --out doc/characteristics.rst
 

@@ -366,8 +366,8 @@ reading (the mean of the last 100 us before the next event), and fails a run who
 moves or lies away from the deck's own DC solution.
 
 - **Direction of the overload.** A negative overload rails vp high and is the slower one at slow
-  (702 us against 662 us on the 3 nA range, sim run of the working tree), so the overload row runs
-  both signs.
+  (702 us against 662 us on the 3 nA range, clean-clone CI of commit 4ccb1f4), so the overload row
+  runs both signs.
 - **Singular matrix at the DC sweep.** The first operating point of the sweep warns of a singular
   matrix at two inner nodes of R1's strip chain in the extracted preamp. Dynamic gmin stepping
   resolves it, the sweep is smooth, and the transient shows no such warning.

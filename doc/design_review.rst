@@ -165,7 +165,9 @@ is listed in signoff/pending.
      - The model runs inside the modulator bench on its own runs, so model agreement adds no
        transient. Each channel transient ends 0.6 us after its window (258.6 us). No cheaper
        setting gives right results (N7), so the per-run cost fell only 6%. CI took 5,460 s on a
-       clean clone of commit 8e8a363, just over 90 minutes, and stays listed in signoff/pending.
+       clean clone of commit 8e8a363, and 6,747 s for commit 4ccb1f4 with the decimator and flow
+       benches, on a day when each channel transient took 35 to 38 minutes. It stays listed in
+       signoff/pending.
      - .ci/run duration line; doc/attempts/channel_transient_cost.rst, attempt 7
    * - N2
      - With the long rows first in the lock, the project's two full-scale runs start a partial

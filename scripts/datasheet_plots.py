@@ -204,9 +204,9 @@ def model_spectrum(sim, out):
     save(figure, out, "model_spectrum.png")
 
 
-def densities(run, out):
+def densities(run, run_name, out):
     points = channel_points(run)
-    figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 5.5), sharex=True)
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 7), sharex=True)
     for full_scale_na, marker in zip(RANGES_NA, ("o", "s")):
         for corner in CORNERS:
             chosen = sorted((key[2], values) for key, values in points.items()
@@ -226,13 +226,13 @@ def densities(run, out):
                             linestyle="none", color="k", label=f"model against transistors, {full_scale_na} nA")
     top.set_ylabel("ones density, 256 cycles")
     top.grid(alpha=0.3)
-    top.legend(fontsize=6, ncol=2)
+    top.legend(fontsize=6, ncol=2, loc="upper left")
     bottom.set_ylabel("error (% of full scale)")
     bottom.set_xlabel("input current (of full scale)")
     bottom.grid(alpha=0.3)
-    bottom.legend(fontsize=6, ncol=2)
-    top.set_title("Channel ones density against input (transistors with extracted preamp, and model)")
-    credit(figure, f"the modulator bench's runs in {Path(run).name}")
+    bottom.legend(fontsize=6, ncol=2, loc="upper left", bbox_to_anchor=(0, -0.18))
+    top.set_title("Channel ones density against input\n(transistors with the extracted preamp, and the model)")
+    credit(figure, f"the modulator bench's runs in {run_name}")
     save(figure, out, "densities.png")
 
 
@@ -275,6 +275,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Datasheet curves from signoff runs")
     parser.add_argument("--sim", required=True, help="folder of 'signoff sim ... --out' with the preamp and sndr benches")
     parser.add_argument("--run", required=True, help="folder of a whole signoff run of cosmo_faraday, for the channel densities")
+    parser.add_argument("--run-name", required=True, help="the run in --run, as the densities plot names it")
     parser.add_argument("--preamp-layout", required=True, help="KLayout picture of the preamp GDS")
     parser.add_argument("--decimator-layout", required=True, help="KLayout picture of the routed decimator GDS")
     parser.add_argument("--out", default="doc/plots")
@@ -287,7 +288,7 @@ def main(argv=None):
         noise_density(arguments.sim, arguments.out)
         model_spectrum(arguments.sim, arguments.out)
         recovery(arguments.sim, arguments.out)
-        densities(arguments.run, arguments.out)
+        densities(arguments.run, arguments.run_name, arguments.out)
         layout(arguments.preamp_layout, arguments.out, "preamp_layout.png", "Preamp core, drawn by layout/preamp.py",
                "layout/plot_layout.py's picture of the preamp GDS")
         layout(arguments.decimator_layout, arguments.out, "decimator_layout.png", "Sinc2 decimator, routed by the stock OpenROAD flow",

@@ -277,3 +277,11 @@ of the old one, against the half that was asked. In the clean-clone CI of commit
 the machine otherwise idle, each wave of eight channel transients took 25 to 28 minutes and the
 whole run 5,460 s, just over the 90 minutes that the project holds CI to. The last landing had
 taken 6,689 s. The item stays listed in signoff/pending.
+
+The clean-clone CI of commit 4ccb1f4 added the decimator and flow benches (about 1 and 3 minutes
+on one worker, ahead of the channel transients) and the preamp recovery runs, and cut the supply
+bench from 60 us to 25 us (5 min 23 s to 2 min 17 s). On the same machine, otherwise idle, each
+channel transient then took 35 to 38 minutes in a full wave, against 25 to 28 minutes for the same
+decks in the CI of commit 8e8a363, and the whole run took 6,747 s. The worker that ran the flow
+started its first channel transient about 3 minutes after the first ones, so the flow sets the
+start of the last wave's last run.

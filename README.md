@@ -33,16 +33,18 @@ every bench that holds the preamp. The other blocks are schematics with estimate
 
 ## Results
 
-The figures below come from one `.ci/run` in a clean clone of commit 8e8a363, with an empty HOME
-and nothing else running on the 8 cores. It passed and printed a duration of 5,460 s, just over
-the 90 minutes that the project holds CI to (signoff/pending, channel_transient_cost).
-signoff/preamp.toml ended in SIGNOFF PASS, and signoff/cosmo_faraday.toml in SIGNOFF OPEN, because
-the decimator and flow rows are not built yet (signoff/pending). Every transistor figure is
-simulated on the preamp's extracted netlist (fingers joined), with the other blocks as schematics,
-and every one of the 24 channel transients ran to its end with no solver failure and no stray
-flip-flop transition. The noise figure is a `.noise` estimate of the preamp at its rest point. The
-SNDR figures come from the model, with its parameters measured by block decks at the same corner
-and its noise sized from a `.noise` estimate.
+The figures below come from one `.ci/run` in a clean clone of commit 4ccb1f4, with an empty HOME
+and nothing else running on the 8 cores. It passed, both configurations ended in SIGNOFF PASS, and
+it printed a duration of 6,747 s. That is over the 90 minutes that the project holds CI to, and
+close to CI's limit of 120 minutes (signoff/pending, channel_transient_cost). The channel
+transients took 35 to 38 minutes each in that run, where the same decks took 26 to 30 minutes in
+the clean-clone CI of commit 8e8a363 (5,460 s). Every transistor figure is simulated on the
+preamp's extracted netlist (fingers joined), with the other blocks as schematics, and every one of
+the 24 channel transients ran to its end with no solver failure and no stray flip-flop transition.
+The noise figure is a `.noise` estimate of the preamp at its rest point. The SNDR figures come from
+the model, with its parameters measured by block decks at the same corner and its noise sized from
+a `.noise` estimate. The datasheet's table holds the minimum, typical and maximum of each figure
+from the same run.
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
@@ -52,26 +54,35 @@ and its noise sized from a `.noise` estimate.
 | DC end-point nonlinearity, 11 inputs | at most 0.5% | 0.0039% | fast, 30 nA range | extracted preamp |
 | Input-referred offset, 3 sigma of 40 samples | at most 750 pA | -380 pA | 1.08 V, 105 C | extracted preamp, schematic integrator |
 | Input-referred noise, 10 Hz to 1 kHz (.noise estimate) | at most 10 pA (6 pA stretch) | 2.27 pA | typical | extracted preamp, schematic integrator |
-| Supply current of the converting channel | at most 100 uA | 21.5 uA | typical, 1.2 V | channel, extracted preamp |
+| Supply current of the converting channel | at most 100 uA | 21.4 uA | typical, 1.2 V | channel, extracted preamp |
 | Integrator loop phase margin | at least 55 deg | 74.9 deg | fast | schematic |
 | Reference start-up, ramps of 1 us and 1 ms | at most 100 us | 0.75 us | slow, 1 us ramp | schematic |
 | SNDR in 1 kHz, -1 dBFS 200 Hz sine, 3 nA range | at least 42 dB | 55.8 dB | slow, 105 C | model |
 | SNDR, stretch | at least 50 dB | 56.3 dB | typical | model |
+| Decimator bench, failed checks | 0 | 0 | typical | model and RTL in Icarus |
+| Decimator outputs unknown after reset | 0 | 0 | typical | RTL in Icarus |
+| Decimator setup slack, slow and fast, 5% derate | at least 0 | 489.8 ns | slow | routed decimator |
+| Decimator hold slack, slow and fast, 5% derate | at least 0 | 0.122 ns | fast | routed decimator |
+| Decimator routing violations | 0 | 0 | | routed decimator |
+| Decimator core area, stretch (reported) | none | 19,008 um2 | | routed decimator |
 | Ones density against vp, 256 cycles, typical | at most 1.5% | 0.28% | 3 nA range, -0.3 of full scale | channel, extracted preamp |
 | Ones density against vp, 256 cycles, every corner | at most 3% | 0.71% | fast, 30 nA range, +0.6 of full scale | channel, extracted preamp |
 | Model density against the transistors', typical | at most 2% | 0.13% | 3 nA range, -0.3 of full scale | model and channel, same window |
 | Ones density at full scale, slow | at most 3% | 0.073% | 3 nA range, +1 of full scale | channel, extracted preamp |
 | Stray flip-flop transitions, every channel transient | 0 | 0 | all 24 runs | channel, extracted preamp |
+| Preamp power-up to 1% of full scale (reported) | none | 827 us | slow, 3 nA range | extracted preamp |
+| Preamp overload recovery to 1% of full scale (reported) | none | 702 us | slow, 3 nA range, -4 times full scale | extracted preamp |
 
-The three planted faults were caught in that run: the layout fault (one R3b strip drawn to vcm)
-fails LVS, the start-up device's gate on vdd fails the start-up row, and Rin drawn as 7 strips
-instead of 17 brings the model's SNDR down to fail the sndr row. The decimator bench and reset and
-the flow rows are not built yet.
+The four planted faults were caught in that run: the layout fault (one R3b strip drawn to vcm)
+fails LVS, the start-up device's gate on vdd fails the start-up row (400.1 us), Rin drawn as 7
+strips instead of 17 brings the model's SNDR down to 17.1 dB, and a comb of the decimator that
+holds the sum before the frame's last bit gives 57 failed checks in the decimator bench.
 
 The densities are counted over the 256 bits between two falling clock edges, where the DAC
-switches, and corrected by vi at those edges, so they hold no window residue. The last landing's
-raw counts read up to 1.30%. The corner crossings (doc/corner_crossings.rst, extracted preamp) meet
-every row. The behaviour runs at slow and fast are in the design notes (channel behaviour).
+switches, and corrected by vi at those edges, so they hold no window residue. The corner crossings
+(doc/corner_crossings.rst, extracted preamp) meet every row. The behaviour runs of the whole
+channel at slow and fast are in the design notes (channel behaviour), and not all of them are
+recorded (signoff/pending).
 
 ## Ports
 
@@ -80,10 +91,12 @@ every row. The behaviour runs at slow and fast are in the design notes (channel 
 | iin | in | vcm | Faraday-plate current |
 | range | in | 0 or vdd | 0 selects 3 nA full scale (100 MOhm), 1 selects 30 nA (10 MOhm) |
 | clk | in | 0 to vdd | 1 MHz clock, the comparator decides on the rising edge |
-| rst_n | in | 0 to vdd | asynchronous reset of the retiming flip-flop, active low |
+| rst_n | in | 0 to vdd | reset of the retiming flip-flop and the decimator, active low, asserted asynchronously and released from a register on clk |
 | vcm | in | 0.45 V | common-mode reference |
 | vdac_lo, vdac_hi | in | 0.15 V, 0.75 V | DAC levels |
 | dout | out | 0 to vdd | bitstream, 1 selects vdac_hi; positive input current gives more ones |
+| data[16:0] | out | 0 to vdd | decimated word, unsigned, 65,536 at all ones; the first word after reset reads half |
+| valid | out | 0 to vdd | high for one clk cycle every 256, with a new word on data |
 | vdd, vss | supply | 1.08 V to 1.32 V | one supply |
 
 The ones density is 0.5 + (vcm + 75 mV - vp) / 1.02 V, where vp rests 75 mV above vcm at zero input
