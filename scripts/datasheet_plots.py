@@ -15,6 +15,7 @@ from PIL import Image  # noqa: E402
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import conversion  # noqa: E402
 import measure  # noqa: E402
+import parameters  # noqa: E402
 import spectrum  # noqa: E402
 
 CORNERS = ("typical", "slow", "fast")
@@ -25,7 +26,6 @@ SNDR_SIGNAL_HZ = 200
 SNDR_BAND_HZ = 1000
 SNDR_SETTLE_CYCLES = 2000
 plt.rcParams.update({"axes.titlesize": 10})
-PRINTED = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$", re.MULTILINE)
 PARAMETER = re.compile(r"_([a-z][a-z_]*?)_(-?\d+(?:\.\d+)?)(?=_|$)")
 
 
@@ -57,7 +57,7 @@ def printed(path):
     except OSError as error:
         raise PlotError(f"cannot read {path}: {error.strerror}") from None
     values = {}
-    for name, word in PRINTED.findall(text):
+    for name, word in parameters.PRINTED.findall(text):
         try:
             values[name] = float(word)
         except ValueError:

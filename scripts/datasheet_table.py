@@ -5,8 +5,6 @@ import math
 import sys
 from pathlib import Path
 
-CORNERS = ("typical", "slow", "fast")
-
 # parameter, condition, rows, a word that every 'where' must hold, source. A figure measured at the
 # typical corner alone goes in the typical column, and the decimator's slacks, which are each the
 # worst over the slow and fast Liberty corners, go in the minimum column.
