@@ -9,7 +9,7 @@ DECIMATOR_GDS := build/flow/results/ihp-sg13g2/sinc2_decimator/base/6_final.gds
 RANGE ?= 3
 IIN ?= 1
 
-.PHONY: run test pytest signoff pending bench comparator layout layout-plot extract decimator flow datasheet crossings behaviour clean
+.PHONY: run test pytest signoff pending bench comparator layout layout-plot extract decimator flow datasheet crossings behaviour behaviour-run clean
 
 # Converts a DC input of IIN nA on the RANGE nA range with the transistor channel at typical.
 run: extract
@@ -80,6 +80,11 @@ crossings: layout
 # Power-up, range change and overload of the channel at slow and fast, one to four hours a run.
 behaviour: extract
 	signoff run behaviour/cosmo_faraday_behaviour.toml -j 2 --out build/behaviour
+
+# One of those runs in its own folder, so that several can run side by side:
+# make behaviour-run NAME=overload CORNER=fast
+behaviour-run: extract
+	signoff sim behaviour/cosmo_faraday_behaviour.toml $(NAME) --corner $(CORNER) -j 1 --out build/behaviour/$(NAME)_$(CORNER)
 
 clean:
 	rm -rf build spec

@@ -260,11 +260,24 @@ Channel transients
   with a wrong bit. Those runs read 2% to 8% of full scale off the tight ones (attempt 7). A
   finished run is therefore not a right one, and no cheap first pass was adopted. The modulator
   bench now counts these stray transitions in every run, and the retiming rows hold them at zero.
+- **A time grid and slower edges do not remove the stops.** A PWL source on its own node, loaded
+  by 1 kOhm and connected to nothing of the IP, gave ngspice a breakpoint every 5 ns, 2 ns or 1 ns
+  from each rising clock edge to 100 ns after it and around each falling edge, with second-order
+  gear and a 100 ns step elsewhere (attempt 8). The 5 ns grid took a sixth of the tight options'
+  CPU time and gave the same bits at five of six reference points (two bits swapped at the sixth),
+  but 7 of 18 runs stopped, and the finer grids stopped as often at two to three times the cost.
+  Every stop fell 24 ns to 66 ns after a rising edge, at the decision, with steps under the grid's
+  spacing. Slower edges between the SR latch and the flip-flop (100 kOhm and 50 fF in front of D,
+  or 10 fF on each latch output, attempt 9) moved the stops but removed none. With the flip-flop
+  clocked on the rising edge, so that its master is opaque while the comparator decides, a run
+  still stopped at the decision (attempt 10), so the transparent master is not the cause, and the
+  loop keeps its half-period delay. A rerun of one stop with ``set ngdebug`` reported NaN at every
+  node in the failing step and a singular matrix at the internal node of an Rdac strip (r3_cmc).
 - **Options kept.** No change to the circuit that the specification allows removed the failure
-  (doc/attempts/channel_transient_cost.rst lists the runs of six attempts). The configuration
+  (doc/attempts/channel_transient_cost.rst lists the runs of ten attempts). The configuration
   keeps first-order gear with reltol 1e-4 and trtol 1, and the channel decks a 5 ns maximum step,
   which keeps each step through the flip-flop's edges short. This costs about 1,000 time points
-  per clock cycle (270,882 to 275,579 points a run in the CI of commit 8e8a363). The channel transients stop at 258.6 us, half a period after the window's last
+  per clock cycle (270,882 to 275,579 points a run in the CI of commit 8e8a363). The channel transients stop at 258.5 us, half a period after the window's last
   falling edge.
 - **rshunt dropped.** rshunt 1e13 adds 0.1 pS to every node, far below the 0.2 uS that 1 fF gives
   at a 5 ns step, so it should not matter in a transient. Without it, 18 scratch channel runs of

@@ -84,8 +84,10 @@ is listed in signoff/pending.
      - high
      - Not fixed. The tight options are what keeps the flip-flop's Newton iterates finite (L2).
        No cheaper setting ran every reproduction or channel run, and the runs that second-order
-       gear finished held wrong bits (N7), so the row is listed in signoff/pending after seven
-       recorded attempts. rshunt was dropped.
+       gear finished held wrong bits (N7). A bench-placed time grid took a sixth of the CPU time
+       but stopped in 7 of 18 runs, and slower edges or retiming on the rising edge removed no
+       stop, so the row is listed in signoff/pending after ten recorded attempts. rshunt was
+       dropped.
      - .ci/run duration line; doc/attempts/channel_transient_cost.rst
    * - L2
      - With looser options, channel transients stop with "Timestep too small" at a clock edge or
@@ -97,6 +99,8 @@ is listed in signoff/pending.
        lightly loaded internal node, and ngspice cannot recover from the NaN that follows. No
        circuit change inside the specification removed it, and comparators that decide sooner
        only cut the number of stops, so the options stay (design notes, channel transients).
+       Breakpoints every 1 ns to 5 ns through the decision, slower edges into the flip-flop, and
+       a flip-flop clocked on the rising edge (master opaque at the decision) still stopped there.
      - every channel transient of the sign-off at every corner; reproduction runs in the design
        notes
    * - L3
@@ -163,7 +167,7 @@ is listed in signoff/pending.
        kind took 8,667 s.
      - high
      - The model runs inside the modulator bench on its own runs, so model agreement adds no
-       transient. Each channel transient ends 0.6 us after its window (258.6 us). No cheaper
+       transient. Each channel transient ends half a period after its window (258.5 us). No cheaper
        setting gives right results (N7), so the per-run cost fell only 6%. CI took 5,460 s on a
        clean clone of commit 8e8a363, and 6,747 s for commit 4ccb1f4 with the decimator and flow
        benches, on a day when each channel transient took 35 to 38 minutes. It stays listed in

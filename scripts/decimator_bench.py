@@ -2,7 +2,6 @@
 
 import json
 import math
-import os
 import re
 import subprocess
 import sys
@@ -13,6 +12,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "tests" / "decimator"))
 import parameters  # noqa: E402
+from bench import BenchError, environment  # noqa: E402
 import reference  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -25,17 +25,6 @@ FULL_SCALE_NA = 3
 SEED = 1
 RESET_TIMEOUT_S = 120
 PRINTED = re.compile(r"^(\w+) = (-?\d+)$", re.MULTILINE)
-
-
-class BenchError(Exception):
-    pass
-
-
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise BenchError(f"{name} is not set")
-    return value
 
 
 # RESULTS OF THE COCOTB RUN

@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Command bench modulator: block decks for the model, the transistor channel, then the model over the same window."""
 
-import os
 import subprocess
 import sys
 from pathlib import Path
@@ -11,6 +10,7 @@ import conversion  # noqa: E402
 import measure  # noqa: E402
 import model  # noqa: E402
 import parameters  # noqa: E402
+from bench import BenchError, environment  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "benches" / "modulator.sp"
@@ -18,17 +18,6 @@ MODEL_SEED = 1
 # Tight options, the only ones that ran every channel transient (design notes, channel transients).
 # The header carries first-order gear, reltol 1e-4 and trtol 1 from the configuration.
 MAX_STEP = "5n"
-
-
-class BenchError(Exception):
-    pass
-
-
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise BenchError(f"{name} is not set")
-    return value
 
 
 def channel_deck(header, netlist, full_scale_na, input_fs, vdd):

@@ -2,7 +2,6 @@
 """Command bench sndr: block decks for the model at the corner, then the model converting a sine."""
 
 import math
-import os
 import sys
 from pathlib import Path
 
@@ -11,6 +10,7 @@ import conversion  # noqa: E402
 import model  # noqa: E402
 import parameters  # noqa: E402
 import spectrum  # noqa: E402
+from bench import BenchError, environment  # noqa: E402
 
 FULL_SCALE_NA = 3
 LEVEL_DBFS = -1
@@ -23,10 +23,10 @@ SEED = 1
 
 def main():
     try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header, netlist = Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"])
-    except KeyError as error:
-        print(f"sndr_bench.py: {error.args[0]} is not set", file=sys.stderr)
+        folder = Path(environment("SIGNOFF_DIR"))
+        header, netlist = Path(environment("SIGNOFF_HEADER")), Path(environment("SIGNOFF_NETLIST"))
+    except BenchError as error:
+        print(f"sndr_bench.py: {error}", file=sys.stderr)
         return 1
     amplitude = FULL_SCALE_NA * 1e-9 * 10 ** (LEVEL_DBFS / 20)
     try:

@@ -4,7 +4,7 @@ Channel transient cost
 A 300 us channel transient at typical should take at most 60,000 accepted time points, so that CI
 fits in 30 minutes on 8 cores. The options that run every channel transient without a solver failure
 (first-order gear, reltol 1e-4, trtol 1, 5 ns maximum step) take 36,754 points for 40 us, about
-275,000 for 300 us. Seven attempts to cut this failed. The scratch decks and model copies of
+275,000 for 300 us. Ten attempts to cut this failed. The scratch decks and model copies of
 these attempts were kept outside the repository and are not committed.
 
 The failure mechanism is in the design notes (channel transients): at the retiming flip-flop's
@@ -221,7 +221,7 @@ Attempt 7: a cheap first pass with a tight fallback
 
 The plan allowed a cheap first pass, with the tight options rerun only where ngspice stops, if both
 settings agree within 0.1% of full scale on runs that both finish. Both settings were run on the
-new modulator deck (258.6 us, window of 256 cycles from the second falling edge, extracted preamp
+new modulator deck (258.5 us, window of 256 cycles from the second falling edge, extracted preamp
 with joined fingers) at four points: typical 3 nA +0.6, typical 30 nA -0.3, slow 3 nA -0.6 and
 fast 30 nA +0.6 of full scale, four to ten runs side by side on 8 cores. Densities are corrected by
 vi at the falling edges with a step of 0.15 V. A stray transition is a change of dout that does not
@@ -263,14 +263,121 @@ that finishes under a cheaper setting is not a valid solution, and the settings 
 8% of full scale where 0.1% was asked. The first pass was not adopted. The runs of earlier attempts
 were judged by their stops alone, so their finished runs may hold such bits too.
 
-Two things were kept. Each channel transient now ends 0.6 us after its window, at 258.6 us instead
-of 275 us (6% fewer points). The modulator bench prints stray_transitions for every run, and the
+Two things were kept. Each channel transient now ends half a period after its window, at 258.5 us
+instead of 275 us (6% fewer points). The modulator bench prints stray_transitions for every run, and the
 project's rows hold it at zero, so a wrong solution can no longer pass as a figure.
+
+Attempt 8: a time grid placed by the bench
+------------------------------------------
+
+The reference set is six channel transients under the tight options, on the deck of commit
+393c526 (258.5 us, extracted preamp with joined fingers): typical 3 nA +0.6, typical 30 nA -0.3,
+slow 3 nA -0.6, fast 30 nA +0.6, slow 30 nA +0.6 and fast 3 nA -0.6 of full scale. They ran six side
+by side, with up to two short runs beside them on the 8 cores, and took 252,373 to 277,833 points
+and 785 s to 874 s of CPU time each, with no stray transition. Their dout bits, read a quarter
+period after each falling edge, were kept in the run folder as the reference.
+
+The candidate adds to a scratch copy of the deck a PWL source on its own node with a 1 kOhm load,
+connected to nothing of the IP, whose corners give ngspice a breakpoint every s ns from each rising
+clock edge to 100 ns after it (the comparator bench's decisions come 36 ns to 65 ns after the edge
+at 1 mV) and from 1 ns before to 6 ns after each falling edge. The options are second-order gear,
+reltol 1e-4 and a 100 ns maximum step. After a breakpoint ngspice starts with a tenth of the
+spacing and doubles, so a grid of s ns gives about four points per corner. Each candidate ran the
+six points and, where it was worth it, the other CI points, five to eight runs side by side. Short runs end a few microseconds after the
+time at which an earlier candidate stopped at the same point. The cheaper runs ran 0.1 us longer
+than the reference. Bits that differ are counted over the bits
+that both runs reached.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - Points, CPU time (finished runs)
+     - Runs that stopped
+     - Six points: stray transitions, bits that differ
+   * - grid 5 ns
+     - 50,234 to 52,419, 133 s to 146 s
+     - 7 of 18, all among the 12 CI points outside the six
+     - none stopped; no stray transition; 0 bits differ at five points, 2 (bits 232 and 234, same
+       corrected density) at typical 3 nA +0.6
+   * - grid 2 ns
+     - 86,736 to 87,240, 206 s to 223 s
+     - 5 of 9
+     - typical 3 nA +0.6 stopped at 253.5 us; 0 bits differ at slow 3 nA -0.6 and up to the stop
+   * - grid 1 ns
+     - 146,610 to 147,345, 354 s to 378 s
+     - 2 of 6
+     - typical 3 nA +0.6 and slow 3 nA -0.6 stopped; 0 bits differ at the three other points
+       that finished, 8 at slow 30 nA +0.6
+   * - grid 1 ns from 15 ns to 80 ns only
+     - 
+     - none of 2 short runs
+     - not run
+   * - grid 5 ns, second-order gear with trtol 1
+     - 
+     - 1 of 2 short runs
+     - not run
+   * - grid 5 ns, first-order gear without trtol 1
+     - 103,717 to 104,542, 368 s to 373 s
+     - 1 of 5, two of them short runs
+     - slow 3 nA -0.6 stopped at 80.6 us; 0 bits differ at the two typical points
+
+Every stop fell 24 ns to 66 ns after a rising clock edge, at the comparator's decision, where the
+breakpoints held the step under s ns. The 5 ns grid took a sixth of the reference's CPU time and
+gave the same bits at five of the six points, but it stopped in 7 of 18 runs, so it was not
+adopted, and neither was any other row of the table. A rerun of one stop (typical 30 nA +0.6,
+13.54 us, 5 ns grid) with ``set ngdebug`` reported NaN at every node of the channel in the failing
+step and a singular matrix at the internal node of one Rdac strip (r3_cmc), so the NaN reaches the
+resistors' models as well as the MOS models within one step.
+
+Attempt 9: slower edges at the decision
+---------------------------------------
+
+The failure mechanism points at the sharp regeneration of the SR latch and its drive into the
+flip-flop. Three scratch netlists slowed those edges, each with the 5 ns grid of attempt 8 and its
+options. The added parts were ideal in the scratch deck.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Runs that stopped
+     - Six points: stray transitions, bits that differ
+   * - 100 kOhm and 50 fF between the SR latch's output and the flip-flop's D
+     - 2 of 5 (fast 30 nA +0.6, slow 30 nA +0.6)
+     - 1 stray transition at typical 30 nA -0.3; 2 bits at typical 3 nA +0.6
+   * - 10 fF on each SR latch output
+     - 2 of 8 (fast 3 nA -0.6 at 7.5 us, slow 30 nA +0.6 at 72.6 us); with a 1 ns grid, or a 1 ns
+       grid from 15 ns to 80 ns only, 1 of 5 short runs each
+     - no stray transition; 2 bits at typical 3 nA +0.6
+   * - 10 fF on each node of the regenerative latch (set, set_n)
+     - 1 of 2 short runs, 83 ns after the edge
+     - not run
+
+Each slower edge moved the stops but removed none, so no change was made to the comparator.
+
+Attempt 10: retiming on the rising edge
+---------------------------------------
+
+Retiming on the rising edge would keep D still while the flip-flop's master is transparent. It
+also moves the DAC's update half a period later, which the architecture rules out for this loop,
+whose poles would move from |z| = 0.71 to the unit circle. Its numerical effect was tested first,
+because without one the design change has no reason. A scratch netlist clocked the flip-flop from
+clk itself, with the 5 ns grid and its options, on the five short runs that had stopped before. The
+typical 30 nA +0.6 run stopped at 2.53 us, 32 ns after a rising edge, at the comparator's decision,
+while the master was opaque. So the transparent master is not what lets the step fail, and the
+design change, with its proof on the model and the integrator bench, was not made.
 
 Best figure
 -----------
 
-About 260,000 points and 1,300 s to 1,400 s of CPU time for a 258.6 us channel transient under the
+252,373 to 277,833 points and 785 s to 874 s of CPU time for a 258.5 us channel transient under the
+tight options (the reference set of attempt 8, six runs side by side). Similar runs had taken
+1,275 s to 1,390 s in attempt 7, four side by side; the difference was not traced. No setting at
+a quarter of the CPU time or less ran every run: the cheapest, the 5 ns grid of attempt 8, took a
+sixth, but stopped in 7 of 18 runs. The earlier figures follow.
+
+About 260,000 points and 1,300 s to 1,400 s of CPU time for a 258.5 us channel transient under the
 tight options (attempt 7, four runs side by side). A 275 us run under the same options was not
 rerun beside them; scaled by length it would take about 1,450 s, so each run now costs about 94%
 of the old one, against the half that was asked. In the clean-clone CI of commit 8e8a363, with

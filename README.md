@@ -91,7 +91,7 @@ recorded (signoff/pending).
 | iin | in | vcm | Faraday-plate current |
 | range | in | 0 or vdd | 0 selects 3 nA full scale (100 MOhm), 1 selects 30 nA (10 MOhm) |
 | clk | in | 0 to vdd | 1 MHz clock, the comparator decides on the rising edge |
-| rst_n | in | 0 to vdd | reset of the retiming flip-flop and the decimator, active low, asserted asynchronously and released from a register on clk |
+| rst_n | in | 0 to vdd | reset of the retiming flip-flop and the decimator, active low, asserted asynchronously and released from a register clocked on the rising edge of clk (the decimator has no reset synchroniser) |
 | vcm | in | 0.45 V | common-mode reference |
 | vdac_lo, vdac_hi | in | 0.15 V, 0.75 V | DAC levels |
 | dout | out | 0 to vdd | bitstream, 1 selects vdac_hi; positive input current gives more ones |
@@ -133,7 +133,8 @@ writes the datasheet's plots and characteristics table from them and from the wh
 build/signoff/cosmo_faraday (it needs matplotlib, requirements-doc.txt). `make crossings` runs each
 block's shortest benches at the corner crossings outside CI and writes doc/corner_crossings.rst, and
 `make behaviour` runs the power-up, range-change and overload decks of the channel at slow and fast
-outside CI, one to four hours a run. Both simulate the preamp's extracted netlist. CI runs
+outside CI, and `make behaviour-run NAME=overload CORNER=fast` one of them in its own folder, so
+that several can run side by side. Both simulate the preamp's extracted netlist. CI runs
 `.ci/run`, which builds its own virtual environment, runs `make test`, fails on any test failure
 and on any verdict but SIGNOFF PASS or SIGNOFF OPEN, and prints its own duration.
 
