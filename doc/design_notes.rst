@@ -215,8 +215,42 @@ density that the deck's own DC transfer calls for at the applied input.
   vp came within 1% of full scale of its settled level about 250 us after the overload, and the
   deck ended before a whole window after that. These are the channel's own recovery times, not
   faults, but the decks were too short to show them. Power-up now runs 1,000 us and overload
-  850 us. Those runs take two to four hours each at slow and fast and have not been made, which
-  signoff/pending lists.
+  850 us.
+- **Longer runs at slow and fast.** ``make behaviour-run`` ran power-up at slow and overload at
+  slow and fast side by side, one run folder each, on the circuits and decks of commit d8a4d88
+  (extracted preamp with joined fingers, the tight options) on 2026-12-22. Each ran to its end
+  with no solver failure, and each reached a right window:
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Run
+       - Recovery
+       - First right window
+       - Its density against the settled one
+       - Points, wall time
+     * - Power-up, slow
+       - 822.2 us after rst_n's release at 14.3 us
+       - 580.5 us to 836.5 us
+       - -2.66% of full scale
+       - 934,254, 121 min
+     * - Overload, slow
+       - 591.5 us after the overload's end at 55.0 us
+       - 390.5 us to 646.5 us
+       - +2.10% of full scale
+       - 807,509, 107 min
+     * - Overload, fast
+       - 352.5 us after the overload's end at 55.0 us
+       - 151.5 us to 407.5 us
+       - +2.20% of full scale
+       - 918,000, 90 min
+
+  Three to eleven processes shared the 8 cores during these runs (a clean-clone CI ran beside
+  them from 16:34 to 17:42, the last 39 to 68 minutes of each). The power-up at fast (469.2 us) and the range changes (256.2 us) are
+  those of the first runs above, made on the schematic preamp of commit 44ffeaa; they were not
+  rerun. The preamp_recovery bench's times (827 us to power up at slow, 3 nA range) are read
+  on vp alone to 1% of full scale, and these at the end of a 256-cycle window to 3%, so the two
+  are not the same measure.
 
 Channel transients
 ------------------
@@ -227,7 +261,7 @@ Channel transients
   and the DAC's gates alone stops in the same way at ss and -40 C, also with D held at 0, and the
   channel runs when the flip-flop is held in reset or replaced by inverters. With ``set ngdebug``
   ngspice reports "non-convergence, node ... is nan". A scratch build of the kit's PSP 103 source
-  with a print of |Vds| showed Newton iterates of 2 V to 18 V on the flip-flop's devices at the
+  with a print of ``|Vds|`` showed Newton iterates of 2 V to 18 V on the flip-flop's devices at the
   clock edges, where its internal nodes (under 1 fF, some bootstrapped 0.22 V above vdd or 0.36 V
   below ground between edges) switch in tens of ps. The kit's PSP has no iteration limiting, unlike
   ngspice's own MOS models, so an occasional iterate gives NaN, and ngspice starts every retry of a

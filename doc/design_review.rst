@@ -106,14 +106,16 @@ is listed in signoff/pending.
    * - L3
      - No bench shows power-up, a range change while converting, or overload.
      - medium
-     - Behaviour decks of the channel are built, with a make target outside CI. All six runs at
+     - Behaviour decks of the channel are built, with make targets outside CI. All six runs at
        slow and fast ran to their end without a solver failure. The range change recovered at both
        corners and power-up at fast, but power-up at slow and overload at both corners had not
        settled when their decks ended, because vp settles with a 120 us time constant after a
-       rail. The decks are now longer, and those runs are listed in signoff/pending. The preamp
+       rail. On the longer decks, power-up at slow recovered in 822.2 us and overload in 591.5 us
+       at slow and 352.5 us at fast (extracted preamp, commit d8a4d88). The preamp
        alone is taken through power-up and an overload of either sign at every corner in CI, and
        its times are on the datasheet.
-     - make behaviour (design notes, channel behaviour); tests/test_recovery.py; preamp_power_up
+     - make behaviour and make behaviour-run (design notes, channel behaviour);
+       tests/test_recovery.py; preamp_power_up
        and preamp_overload_recovery rows (stretch, printed); tests/test_measure.py
    * - L4
      - The transimpedance window is 0.146% wide in ratio at each end, so any difference between
@@ -170,9 +172,11 @@ is listed in signoff/pending.
        transient. Each channel transient ends half a period after its window (258.5 us). No cheaper
        setting gives right results (N7), so the per-run cost fell only 6%. CI took 5,460 s on a
        clean clone of commit 8e8a363, and 6,747 s for commit 4ccb1f4 with the decimator and flow
-       benches, on a day when each channel transient took 35 to 38 minutes. It stays listed in
-       signoff/pending.
-     - .ci/run duration line; doc/attempts/channel_transient_cost.rst, attempt 7
+       benches, on a day when each channel transient took 35 to 38 minutes. The last landing took
+       7,121 s. A clean clone of commit d8a4d88 took 4,095 s on 2026-12-22, with three behaviour
+       runs beside it. Attempts 8 to 10 found no cheaper setting that ran every run. It stays
+       listed in signoff/pending.
+     - .ci/run duration line; doc/attempts/channel_transient_cost.rst, attempts 7 to 10
    * - N2
      - With the long rows first in the lock, the project's two full-scale runs start a partial
        fourth wave.

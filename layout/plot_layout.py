@@ -42,6 +42,7 @@ def main():
         view.insert_layer(view.end_layers(), node)
     view.max_hier()
     view.zoom_fit()
+    png.parent.mkdir(parents=True, exist_ok=True)
     view.save_image_with_options(str(png), 1200, 1200, 0, 0, 0, view.box(), False)
 
 

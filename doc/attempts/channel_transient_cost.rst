@@ -122,7 +122,7 @@ cost, so rshunt was dropped.
 Seven of the eight stops fell 24 ns to 31 ns (typical, fast) or 50 ns to 52 ns (slow) after a
 rising clock edge, that is at the comparator's decision, and one at the release of rst_n. On the
 fast 30 nA run at -0.6 of full scale, which stops at 5.53 us, the scratch build of the kit's PSP 103
-with a print of every |Vds| above 1.3 V showed the order of the blow-up within the failing step:
+with a print of every ``|Vds|`` above 1.3 V showed the order of the blow-up within the failing step:
 iterates of about 2 V on the SR latch's output devices first, then on the flip-flop's input gate
 (the D and reset NAND), then 3.7 V in its master, then 1,360 V on the stacked node between the two
 PMOS devices of the slave's feedback gate, and then NaN. No NaN came out of the model at a sane
@@ -361,7 +361,7 @@ Attempt 10: retiming on the rising edge
 
 Retiming on the rising edge would keep D still while the flip-flop's master is transparent. It
 also moves the DAC's update half a period later, which the architecture rules out for this loop,
-whose poles would move from |z| = 0.71 to the unit circle. Its numerical effect was tested first,
+whose poles would move from ``|z| = 0.71`` to the unit circle. Its numerical effect was tested first,
 because without one the design change has no reason. A scratch netlist clocked the flip-flop from
 clk itself, with the 5 ns grid and its options, on the five short runs that had stopped before. The
 typical 30 nA +0.6 run stopped at 2.53 us, 32 ns after a rising edge, at the comparator's decision,
@@ -375,7 +375,10 @@ Best figure
 tight options (the reference set of attempt 8, six runs side by side). Similar runs had taken
 1,275 s to 1,390 s in attempt 7, four side by side; the difference was not traced. No setting at
 a quarter of the CPU time or less ran every run: the cheapest, the 5 ns grid of attempt 8, took a
-sixth, but stopped in 7 of 18 runs. The earlier figures follow.
+sixth, but stopped in 7 of 18 runs. The clean-clone CI of commit d8a4d88 on 2026-12-22, with the
+tight options, took 4,095 s, its channel transients 15 to 22 minutes each, while three behaviour
+runs of the channel shared the 8 cores for 39, 59 and all 68 of its minutes. The 45 minutes asked
+of CI was not reached, and the item stays listed in signoff/pending. The earlier figures follow.
 
 About 260,000 points and 1,300 s to 1,400 s of CPU time for a 258.5 us channel transient under the
 tight options (attempt 7, four runs side by side). A 275 us run under the same options was not

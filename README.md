@@ -33,18 +33,19 @@ every bench that holds the preamp. The other blocks are schematics with estimate
 
 ## Results
 
-The figures below come from one `.ci/run` in a clean clone of commit 4ccb1f4, with an empty HOME
-and nothing else running on the 8 cores. It passed, both configurations ended in SIGNOFF PASS, and
-it printed a duration of 6,747 s. That is over the 90 minutes that the project holds CI to, and
-close to CI's limit of 120 minutes (signoff/pending, channel_transient_cost). The channel
-transients took 35 to 38 minutes each in that run, where the same decks took 26 to 30 minutes in
-the clean-clone CI of commit 8e8a363 (5,460 s). Every transistor figure is simulated on the
-preamp's extracted netlist (fingers joined), with the other blocks as schematics, and every one of
-the 24 channel transients ran to its end with no solver failure and no stray flip-flop transition.
-The noise figure is a `.noise` estimate of the preamp at its rest point. The SNDR figures come from
-the model, with its parameters measured by block decks at the same corner and its noise sized from
-a `.noise` estimate. The datasheet's table holds the minimum, typical and maximum of each figure
-from the same run.
+The figures below come from one `.ci/run` in a clean clone of commit d8a4d88 on 2026-12-22, with
+an empty HOME, on 8 cores that three behaviour runs of the channel (one ngspice process each)
+shared with it for 39, 59 and all 68 of its minutes. It passed, both configurations ended in
+SIGNOFF PASS, and it printed a duration of 4,095 s, with channel transients of 15 to 22 minutes.
+That is inside the 90 minutes that the project holds CI to, but not the 45 minutes aimed at, and the
+last landing's CI took 7,121 s, so the cost of the channel transients stays listed as unmet
+(signoff/pending, channel_transient_cost). Every transistor figure is simulated on
+the preamp's extracted netlist (fingers joined), with the other blocks as schematics, and every one
+of the 24 channel transients ran to its end with no solver failure and no stray flip-flop
+transition. The noise figure is a `.noise` estimate of the preamp at its rest point. The SNDR
+figures come from the model, with its parameters measured by block decks at the same corner and its
+noise sized from a `.noise` estimate. The datasheet's table holds the minimum, typical and maximum
+of each figure from the same run.
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
@@ -81,8 +82,8 @@ holds the sum before the frame's last bit gives 57 failed checks in the decimato
 The densities are counted over the 256 bits between two falling clock edges, where the DAC
 switches, and corrected by vi at those edges, so they hold no window residue. The corner crossings
 (doc/corner_crossings.rst, extracted preamp) meet every row. The behaviour runs of the whole
-channel at slow and fast are in the design notes (channel behaviour), and not all of them are
-recorded (signoff/pending).
+channel at slow and fast are in the design notes (channel behaviour): on the extracted preamp,
+power-up at slow recovered in 822.2 us, and overload in 591.5 us at slow and 352.5 us at fast.
 
 ## Ports
 
