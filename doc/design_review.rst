@@ -174,7 +174,7 @@ is listed in signoff/pending.
        clean clone of commit 8e8a363, and 6,747 s for commit 4ccb1f4 with the decimator and flow
        benches, on a day when each channel transient took 35 to 38 minutes. The last landing took
        7,121 s. A clean clone of commit d8a4d88 took 4,095 s on 2026-12-22, with three behaviour
-       runs beside it. Attempts 8 to 10 found no cheaper setting that ran every run. It stays
+       runs beside it, and one of commit 25fd99d 3,168 s with the machine otherwise idle. Attempts 8 to 10 found no cheaper setting that ran every run. It stays
        listed in signoff/pending.
      - .ci/run duration line; doc/attempts/channel_transient_cost.rst, attempts 7 to 10
    * - N2

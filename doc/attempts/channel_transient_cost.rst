@@ -377,8 +377,10 @@ tight options (the reference set of attempt 8, six runs side by side). Similar r
 a quarter of the CPU time or less ran every run: the cheapest, the 5 ns grid of attempt 8, took a
 sixth, but stopped in 7 of 18 runs. The clean-clone CI of commit d8a4d88 on 2026-12-22, with the
 tight options, took 4,095 s, its channel transients 15 to 22 minutes each, while three behaviour
-runs of the channel shared the 8 cores for 39, 59 and all 68 of its minutes. The 45 minutes asked
-of CI was not reached, and the item stays listed in signoff/pending. The earlier figures follow.
+runs of the channel shared the 8 cores for 39, 59 and all 68 of its minutes. A clean-clone CI of commit 25fd99d (documents
+only since) on the same day, with the machine otherwise idle, took 3,168 s, its channel transients
+13 to 17 minutes each. The 45 minutes asked of CI was not reached, and the item stays listed in
+signoff/pending. The earlier figures follow.
 
 About 260,000 points and 1,300 s to 1,400 s of CPU time for a 258.5 us channel transient under the
 tight options (attempt 7, four runs side by side). A 275 us run under the same options was not

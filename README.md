@@ -39,7 +39,10 @@ shared with it for 39, 59 and all 68 of its minutes. It passed, both configurati
 SIGNOFF PASS, and it printed a duration of 4,095 s, with channel transients of 15 to 22 minutes.
 That is inside the 90 minutes that the project holds CI to, but not the 45 minutes aimed at, and the
 last landing's CI took 7,121 s, so the cost of the channel transients stays listed as unmet
-(signoff/pending, channel_transient_cost). Every transistor figure is simulated on
+(signoff/pending, channel_transient_cost). A second clean-clone `.ci/run`, of commit 25fd99d (which
+changes only documents, the generated datasheet files and the layout plot script), ran on the same
+day with nothing else on the 8 cores: it passed with the same figures and verdicts and printed
+3,168 s, with channel transients of 13 to 17 minutes. Every transistor figure is simulated on
 the preamp's extracted netlist (fingers joined), with the other blocks as schematics, and every one
 of the 24 channel transients ran to its end with no solver failure and no stray flip-flop
 transition. The noise figure is a `.noise` estimate of the preamp at its rest point. The SNDR
