@@ -401,6 +401,10 @@ way.
   affected, and this has not been checked.
 - **Fill cells.** This version of the flow places fill cells after detailed routing, not before
   it. They hold no decap cells, and the route stays clean.
+- **Layout picture in a fresh clone.** ``make datasheet`` stopped in a fresh clone, because
+  KLayout cannot write build/plots/preamp_layout.png into a folder that does not exist, and only
+  the earlier working tree had that folder. layout/plot_layout.py now creates the folder of its
+  picture.
 
 Preamp recovery
 ---------------
