@@ -1,5 +1,4 @@
 CONFIG := signoff/cosmo_faraday.toml
-PREAMP := signoff/preamp.toml
 PYTHON ?= python3
 PYTHON_EXE ?= python3
 CORNER ?= typical
@@ -15,10 +14,14 @@ IIN ?= 1
 run: extract
 	$(PYTHON) scripts/run_channel.py --config $(CONFIG) --range-na $(RANGE) --input-na $(IIN)
 
-# Both configurations run whatever the other's verdict; the pending list is printed at the end,
-# and the worse exit status is kept.
+# The drawn blocks' configurations run side by side on one core each, then the channel's on every
+# core. Each runs whatever the others' verdicts; the pending list is printed at the end, and the
+# worst exit status is kept.
 test: pytest extract
-	@status=0; signoff run $(PREAMP) || status=$$?; \
+	@status=0; mkdir -p build/logs; \
+	pids=; for block in $(DRAWN); do signoff run signoff/$$block.toml -j 1 > build/logs/$$block.log 2>&1 & pids="$$pids $$!"; done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for block in $(DRAWN); do cat build/logs/$$block.log; done; \
 	signoff run $(CONFIG) || status=$$?; \
 	echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
 
@@ -26,7 +29,7 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 signoff: extract
-	signoff run $(PREAMP)
+	@for block in $(DRAWN); do signoff run signoff/$$block.toml || exit 1; done
 	signoff run $(CONFIG)
 
 pending:
@@ -39,18 +42,22 @@ bench: extract
 comparator: extract
 	signoff sim $(CONFIG) comparator --corner typical,slow,fast
 
-# The preamp GDS is built, never committed; its plot in doc/ is.
+# Drawn blocks. Their GDS is built, never committed; their plots in doc/ are.
+DRAWN := preamp bias integrator comparator dac
+
 layout:
-	$(PYTHON) layout/preamp.py build/gds/preamp.gds
+	@for block in $(DRAWN); do $(PYTHON) layout/$$block.py build/gds/$$block.gds || exit 1; done
 
-# Magic's netlist of the preamp with its parallel fingers joined, which every channel bench simulates
+# Magic's netlist of each drawn block with its parallel fingers joined, which every channel bench simulates
 extract: layout
-	signoff extract $(PREAMP) preamp
-	$(PYTHON) layout/merge_fingers.py build/extracted/preamp.spice build/extracted/preamp_merged.spice
+	@for block in $(DRAWN); do \
+	  signoff extract signoff/$$block.toml $$block && \
+	  $(PYTHON) layout/merge_fingers.py build/extracted/$$block.spice build/extracted/$${block}_merged.spice || exit 1; \
+	done
 
-# KLayout pictures of the preamp and the routed decimator, framed for doc/plots by datasheet_plots.py
+# KLayout pictures of the drawn blocks and the routed decimator, framed for doc/plots by datasheet_plots.py
 layout-plot: layout flow
-	$(PYTHON_EXE) layout/plot_layout.py build/gds/preamp.gds build/plots/preamp_layout.png
+	@for block in $(DRAWN); do $(PYTHON_EXE) layout/plot_layout.py build/gds/$$block.gds build/plots/$${block}_layout.png || exit 1; done
 	$(PYTHON_EXE) layout/plot_layout.py $(DECIMATOR_GDS) build/plots/decimator_layout.png
 
 # The cocotb bench and reset test of the decimator, and its OpenROAD flow, alone
@@ -68,11 +75,11 @@ datasheet: extract layout-plot
 	@test -n "$(RUN_NAME)" || { echo "set RUN_NAME to the run that made $(RUN)"; exit 1; }
 	signoff sim $(CONFIG) closed_loop transfer noise sndr preamp_recovery --corner typical,slow,fast --out build/datasheet
 	$(PYTHON) scripts/datasheet_plots.py --sim build/datasheet --run $(RUN) --run-name "$(RUN_NAME)" --out doc/plots \
-		--preamp-layout build/plots/preamp_layout.png --decimator-layout build/plots/decimator_layout.png
+		$(foreach block,$(DRAWN),--block-layout $(block)=build/plots/$(block)_layout.png) --decimator-layout build/plots/decimator_layout.png
 	$(PYTHON) scripts/datasheet_table.py $(RUN)/spec/values.csv --run "$(RUN_NAME)" --out doc/characteristics.rst
 
 # The table is written whatever the verdict, and the verdict's exit status is kept.
-crossings: layout
+crossings: extract
 	@status=0; signoff run crossings/cosmo_faraday_crossings.toml -j 2 --out build/crossings || status=$$?; \
 	$(PYTHON) scripts/crossing_table.py build/crossings --config crossings/cosmo_faraday_crossings.toml --out doc/corner_crossings.rst || status=$$?; \
 	exit $$status

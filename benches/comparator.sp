@@ -58,6 +58,7 @@ rground vground_source vground 1
 .meas tran out_full_low find v(decision) at=2.75u
 .meas tran decision_plus_1mv param='(out_plus_a > vdd/2) * (out_plus_b > vdd/2)'
 .meas tran decision_minus_1mv param='1 - (out_minus_a < vdd/2) * (out_minus_b < vdd/2)'
+.meas tran decision_1mv param='decision_plus_1mv * (1 - decision_minus_1mv)'
 .meas tran decision_full_scale param='(out_full_high > vdd/2) * (out_full_low < vdd/2)'
 
 * CLOCK TO OUTPUT

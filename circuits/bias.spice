@@ -1,4 +1,5 @@
 .subckt bias vdd vss vbp
+.param strip_length=4.765u
 
 * MIRROR
 xm3 cascode vbp vdd vdd sg13_lv_pmos w=4u l=2u ; same unit as the op-amp mirrors
@@ -19,7 +20,16 @@ xm2e drain vn vs vss sg13_lv_nmos w=10u l=2u
 xm2f drain vn vs vss sg13_lv_nmos w=10u l=2u
 xm2g drain vn vs vss sg13_lv_nmos w=10u l=2u
 xm2h drain vn vs vss sg13_lv_nmos w=10u l=2u
-xr vs vss vss rhigh w=1u l=42.5u                   ; 1 uA at typical
+
+* The resistor is four unit strips in series, at the 0.5 um width of the channel's other rhigh
+* strips. strip_length keeps the 63.0 kOhm of the single 1u x 42.5u strip it replaces, and with it
+* 1.00 uA at typical. The heads are a larger share of a short strip, so the current spreads a little
+* less over corners (0.517 uA at slow and 2.013 uA at fast, against 0.515 and 2.028 uA).
+* layout/bias.py draws every strip at this length.
+xr1 vs resistor_1 vss rhigh w=0.5u l={strip_length}
+xr2 resistor_2 resistor_1 vss rhigh w=0.5u l={strip_length}
+xr3 resistor_2 resistor_3 vss rhigh w=0.5u l={strip_length}
+xr4 vss resistor_3 vss rhigh w=0.5u l={strip_length}
 
 * START-UP
 * The pull-downs hold ctl low, and with it the start-up device on, until the mirror copy outruns

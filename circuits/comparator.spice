@@ -35,13 +35,4 @@ xmhold_outn_p2 out_n out out_n_pull vdd sg13_lv_pmos w=1u l=0.13u
 xmhold_outn_n1 out_n set vss vss sg13_lv_nmos w=0.5u l=0.13u
 xmhold_outn_n2 out_n out vss vss sg13_lv_nmos w=0.5u l=0.13u
 
-* WIRE LOADS
-* Estimated wiring of a compact layout.
-xwire_tail tail vss cparasitic c=1f
-xwire_side_p side_p vss cparasitic c=1f
-xwire_side_n side_n vss cparasitic c=1f
-xwire_set set vss cparasitic c=1f
-xwire_set_n set_n vss cparasitic c=1f
-xwire_out out vss cparasitic c=1f
-xwire_out_n out_n vss cparasitic c=1f
 .ends comparator

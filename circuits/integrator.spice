@@ -5,8 +5,6 @@
 * AMPLIFIER AND CAPACITOR
 xa2 vdd vss vbp vcm vx vi opamp_integrator
 xcint vx vi cap_cmim w=36.5u l=36.5u  ; 2.0 pF, Rdac Cint = 4 us at typical; bottom plate on the output
-xwire_vx vx vss cparasitic c=20f
-xwire_vi vi vss cparasitic c=20f
 
 * RESISTORS
 * Every resistor is built from one 200 kOhm strip (w = 0.5u, l = 61.7u), so that the contact heads

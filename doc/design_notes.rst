@@ -119,8 +119,24 @@ Integrator
 ----------
 
 - **Built-in offset of A2.** A weak-inversion driver of its own geometry left 1 mV to 8 mV of
-  built-in offset, because it ran at a lower Vgs than the mirror. The driver is now eight fingers of
-  the mirror device, which leaves 0.05 mV to 0.23 mV.
+  built-in offset, because it ran at a lower Vgs than the mirror. The driver then became eight
+  fingers of the mirror device, which left 0.05 mV to 0.23 mV (see the resize below for today's
+  driver).
+- **A2 resized for matching.** A fixed-seed run of A2 alone as a follower (benches/amplifier_offset.sp,
+  40 samples at typical) gave sigma(Vos2) = 1.63 mV with the 20u/2u pair and the 4u/3u NMOS
+  mirror. A 40u/4u pair alone brought it only to 1.54 mV, and with the mirror made very large the
+  40u/4u pair left 0.26 mV, so the mirror held most of it. The pair is now 80u/4u (eight 10 um
+  fingers a side) and the mirror 3u/24u, which runs it in strong inversion at a low gm. The same run
+  gives sigma(Vos2) = 0.322 mV (0.333 mV with the seeds of the integrator_amplifier_matching row of
+  signoff/cosmo_faraday.toml). The offset row on the extracted preamp with the schematic integrator
+  read 285 pA (3 sigma at 105 C, 1.08 V), against 380 pA before.
+- **Driver of the resized A2.** Eight units of the new 3u/24u mirror as the driver put 576 um2 of
+  gate on stage1 and lowered the driver's gm, so the second pole fell under the crossover: the
+  integrator loop read -4 degrees at typical and -16 degrees at fast. A larger Miller capacitor
+  (1.1 pF) brought fast back to 51 degrees at half the crossover. The driver is now one 6u/6u
+  device, eight times the mirror's W/L, which leaves 0.03 mV to 0.11 mV of built-in offset over the
+  corners, and the zero resistor grew from 4 um to 24 um of rhigh (about 65 kOhm). The loop then
+  crossed at 2.8 MHz to 4.0 MHz with 74.8 degrees at fast on the schematic.
 - **GBW at slow.** With 0.94 pF of compensation A2 reached only 2.3 MHz at slow. 0.6 pF with an
   rhigh zero resistor gives 3.4 MHz, and fast keeps 75 degrees.
 - **Probe artefact.** Above 100 MHz the loop probe on vcm picks up coupling through the pair's

@@ -3,8 +3,8 @@ Design review
 
 The plan was reviewed before design work by reading and calculation, and the cases below were
 found. A later reading of the plan added R1, the review of the first landing added L1 to L5, the
-review of the plan's layout part added M1 to M5, and the review of the layout landing added N1 to
-N7. Each row names the run or test that covers it; a row whose run does not pass yet says so and
+review of the plan's layout part added M1 to M5, the review of the layout landing added N1 to
+N7, and the review of the plan's drawn back end and auto-zero mode added P1 to P5. Each row names the run or test that covers it; a row whose run does not pass yet says so and
 is listed in signoff/pending.
 
 .. list-table::
@@ -217,3 +217,39 @@ is listed in signoff/pending.
        8% of full scale, so no cheap first pass was adopted. Every run prints its stray
        transitions, which the retiming rows hold at zero.
      - retiming rows; doc/attempts/channel_transient_cost.rst, attempt 7
+   * - P1
+     - Resizing only A2's input pair cannot bring sigma(Vos2) to 0.4 mV, because the 4u/3u NMOS
+       load mirror holds most of it.
+     - high
+     - Pair and mirror resized together: an 80u/4u pair and a 3u/24u mirror give sigma(Vos2) =
+       0.333 mV (40 fixed-seed samples of A2 alone at typical), against 1.63 mV before. Eight
+       mirror units as the driver pulled the integrator loop's margin below zero, so the driver is
+       one 6u/6u device at eight times the mirror's W/L, with 0.03 mV to 0.11 mV of built-in offset
+       (design notes, integrator).
+     - integrator_amplifier_matching row (project); offset row at 1.08 V, -40 and 105 C;
+       integrator_phase_margin row at fast, in signoff/integrator.toml and signoff/cosmo_faraday.toml
+   * - P2
+     - The auto-zero offset budget left out the switch charge into sense, An's residual offset,
+       A2's built-in offset and droop.
+     - high
+     - Belongs to the auto-zero mode, which is not built yet (signoff/pending, auto_zero_mode).
+       A2's built-in offset after the resize is 0.03 mV to 0.11 mV, inside the 0.23 mV of the
+       budget.
+     - not covered yet; offset_az row with the mode
+   * - P3
+     - A channel transient with az = 1 in CI would start a fourth wave of 13 to 38 minutes, and a
+       conversion row against vp passes whether or not the null works.
+     - high
+     - No channel transient is added to CI: the drawn back end adds four block configurations
+       that run side by side on one core each before the channel's.
+     - .ci/run duration line
+   * - P4
+     - A reading of offset_az at one instant misses the hold-phase pedestal and A2's share.
+     - medium-high
+     - Belongs to the auto-zero mode, which is not built yet (signoff/pending, auto_zero_mode).
+     - not covered yet; offset_az bench with the mode
+   * - P5
+     - A .noise run with phase N frozen misses the folding of An's sampled noise.
+     - medium
+     - Belongs to the auto-zero mode, which is not built yet (signoff/pending, auto_zero_mode).
+     - not covered yet; noise_az row with the mode

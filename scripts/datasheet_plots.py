@@ -271,12 +271,28 @@ def layout(raw, out, name, title, source):
     save(figure, out, name)
 
 
+BLOCK_TITLES = {"preamp": "Preamp core", "integrator": "Integrator", "comparator": "Comparator", "dac": "DAC",
+                "bias": "Bias"}
+
+
+def block_layouts(pairs):
+    """BLOCK=PNG arguments as (block, picture) pairs, in the order given."""
+    layouts = []
+    for pair in pairs:
+        block, _, picture = pair.partition("=")
+        if not block or not picture:
+            raise PlotError(f"a block layout must read BLOCK=PNG, not {pair!r}")
+        layouts.append((block, picture))
+    return layouts
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Datasheet curves from signoff runs")
     parser.add_argument("--sim", required=True, help="folder of 'signoff sim ... --out' with the preamp and sndr benches")
     parser.add_argument("--run", required=True, help="folder of a whole signoff run of cosmo_faraday, for the channel densities")
     parser.add_argument("--run-name", required=True, help="the run in --run, as the densities plot names it")
-    parser.add_argument("--preamp-layout", required=True, help="KLayout picture of the preamp GDS")
+    parser.add_argument("--block-layout", action="append", required=True, metavar="BLOCK=PNG",
+                        help="KLayout picture of a drawn block's GDS, once for each block")
     parser.add_argument("--decimator-layout", required=True, help="KLayout picture of the routed decimator GDS")
     parser.add_argument("--out", default="doc/plots")
     arguments = parser.parse_args(argv)
@@ -289,8 +305,9 @@ def main(argv=None):
         model_spectrum(arguments.sim, arguments.out)
         recovery(arguments.sim, arguments.out)
         densities(arguments.run, arguments.run_name, arguments.out)
-        layout(arguments.preamp_layout, arguments.out, "preamp_layout.png", "Preamp core, drawn by layout/preamp.py",
-               "layout/plot_layout.py's picture of the preamp GDS")
+        for block, picture in block_layouts(arguments.block_layout):
+            layout(picture, arguments.out, f"{block}_layout.png", f"{BLOCK_TITLES.get(block, block)}, drawn by layout/{block}.py",
+                   f"layout/plot_layout.py's picture of the {block} GDS")
         layout(arguments.decimator_layout, arguments.out, "decimator_layout.png", "Sinc2 decimator, routed by the stock OpenROAD flow",
                "layout/plot_layout.py's picture of the flow's final GDS")
     except (PlotError, measure.MeasureError, spectrum.SpectrumError) as error:

@@ -1,0 +1,113 @@
+from drawing import ACTIV, CONT, GATPOLY, PITCH, SOURCE_DRAIN, TOPMETAL1, Drawing, spice_parameter, write
+
+PORTS = ["vdd", "vss", "vbp"]
+CONTACT_TO_GATE = 0.14   # so that a widened head clears the gate by 0.07
+HEAD = 0.30              # contact plus 0.07 on every side
+
+
+class BiasDrawing(Drawing):
+    def mos(self, kind, x, y, w, l, diffusions, gates):
+        if w >= HEAD:
+            return super().mos(kind, x, y, w, l, diffusions, gates)
+
+        # NARROW NMOS
+        # Below 0.3 um the channel cannot hold a contact, so each source and drain gets a square head
+        # of active around its contact, as the kit's own transistor cell draws it.
+        pitch = l + 2 * CONTACT_TO_GATE + 0.16
+        width = HEAD + len(gates) * pitch
+        middle = y + w / 2
+        self.box(ACTIV, x, y, x + width, y + w)
+        pins = []
+        for index, net in enumerate(diffusions):
+            cx = x + HEAD / 2 + index * pitch
+            self.square(ACTIV, cx, middle, HEAD)
+            self.square(CONT, cx, middle, 0.16)
+            pins.append(("sd", net, cx, middle + 0.13))
+        cy = y + w + 0.45
+        for index, net in enumerate(gates):
+            left = x + HEAD / 2 + 0.08 + CONTACT_TO_GATE + index * pitch
+            self.box(GATPOLY, left, y - 0.18, left + l, cy + 0.15)
+            self.square(CONT, left + l / 2, cy, 0.16)
+            pins.append(("gate", net, left + l / 2, cy - 0.13))
+        return width, pins
+
+
+def build():
+    drawing = BiasDrawing("bias", PORTS)
+    bus_nets = PORTS + ["vn", "vs", "drain", "cascode", "ctl", "hold", "pull1", "pull2", "pull3"]
+    x0 = len(bus_nets) * PITCH + 2.0
+
+    def seg(kind, x, w, l, diffusions, gates, dummy=None):
+        return {"kind": kind, "x": x0 + x, "w": w, "l": l, "diffusions": diffusions, "gates": gates, "dummy": dummy}
+
+    # BETA MULTIPLIER PAIR
+    # m1 between two groups of four m2 units, so that both share one centroid, and a dummy at each end
+    finger = 2 + SOURCE_DRAIN
+    island = finger + SOURCE_DRAIN + 0.21
+    group = 4 * finger + SOURCE_DRAIN + 0.21
+    y = drawing.band(0.0, [
+        seg("n", 0, 10, 2, ["vss", "vss"], ["vss"]),
+        seg("n", island, 10, 2, ["vs", "drain", "vs", "drain", "vs"], ["vn"] * 4),
+        seg("n", island + group, 10, 2, ["vn", "vss"], ["vn"]),
+        seg("n", 2 * island + group, 10, 2, ["vs", "drain", "vs", "drain", "vs"], ["vn"] * 4),
+        seg("n", 2 * island + 2 * group, 10, 2, ["vss", "vss"], ["vss"]),
+    ])
+
+    # NMOS CASCODES AND INVERTER
+    # c1 and c2 face each other, drains inwards, between dummies, in the 10 um fingers of m1
+    y = drawing.band(y, [
+        seg("n", 0, 10, 2, ["vss", "vss"], ["vss"]),
+        seg("n", island, 10, 2, ["vn", "cascode"], ["cascode"]),
+        seg("n", 2 * island, 10, 2, ["vbp", "drain"], ["cascode"]),
+        seg("n", 3 * island, 10, 2, ["vss", "vss"], ["vss"]),
+        seg("n", 4 * island + 3.0, 0.5, 1, ["hold", "vss"], ["ctl"]),
+    ])
+
+    # PMOS MIRROR AND START-UP
+    # m3 and m4 share their source between dummies, and the start-up devices follow in the same well.
+    # The mirror stays in single 4 um fingers like the op-amps' units on vbp. Split into two 2 um
+    # fingers, m4 moved its Vgs by 3.5 mV, about a tenth of every current copied from vbp.
+    y = drawing.band(y, [
+        seg("p", 0, 4, 2, ["cascode", "vdd", "vbp"], ["vbp", "vbp"], dummy="vdd"),
+        seg("p", 13.0, 4, 2, ["ctl", "vdd"], ["vbp"]),
+        seg("p", 16.0, 0.5, 2, ["cascode", "vdd"], ["ctl"]),
+        seg("p", 19.0, 0.5, 1, ["hold", "vdd"], ["ctl"]),
+    ])
+
+    # PULL-DOWNS
+    # one 0.15 x 50 um device a row, so that the string fits the width of the rest
+    for drain, source in (("ctl", "pull1"), ("pull1", "pull2"), ("pull2", "pull3"), ("pull3", "vss")):
+        y = drawing.band(y, [seg("n", 0, 0.15, 50, [drain, source], ["hold"])])
+
+    # RESISTOR
+    # four unit strips from vs to vss, turning at alternate heads, with a dummy strip at each end
+    length = spice_parameter("bias", "strip_length")
+    nodes = ["vs", "resistor_1", "resistor_2", "resistor_3", "vss"]
+    strips = [("vss", "vss")]
+    for index in range(4):
+        first, second = nodes[index], nodes[index + 1]
+        strips.append((first, second) if index % 2 == 0 else (second, first))
+    strips.append(("vss", "vss"))
+    strips = [(top, bottom, length) for top, bottom in strips]
+    y = drawing.resistor_band(y + 1.0, x0 + 1.0, strips, x0 + 1.0, [], set(bus_nets))[0]
+
+    # KEEP CAPACITOR
+    # top plate on ctl through a landing below it, bottom plate on vss
+    landing_x, landing_y = x0 + 1.0, y + 1.0
+    drawing.top_landing(landing_x, landing_y, 2)
+    drawing.track("ctl", landing_y, landing_x)
+    cap_x, cap_y = landing_x - 1.0, landing_y + 2.0
+    drawing.cmim(cap_x, cap_y, 10.0)
+    drawing.box(TOPMETAL1, landing_x - 0.82, landing_y, landing_x + 0.82, cap_y)
+    drawing.bottom_tab("vss", cap_x, cap_y, 10.0)
+
+    drawing.finish(1.0, bus_nets)
+    return drawing.cell
+
+
+def main():
+    write(build(), "bias.gds")
+
+
+if __name__ == "__main__":
+    main()
