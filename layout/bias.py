@@ -1,4 +1,4 @@
-from drawing import ACTIV, CONT, GATPOLY, PITCH, SOURCE_DRAIN, TOPMETAL1, Drawing, spice_parameter, write
+from drawing import ACTIV, CONT, GATPOLY, PITCH, SOURCE_DRAIN, Drawing, spice_parameter, write
 
 PORTS = ["vdd", "vss", "vbp"]
 CONTACT_TO_GATE = 0.14   # so that a widened head clears the gate by 0.07
@@ -93,13 +93,7 @@ def build():
 
     # KEEP CAPACITOR
     # top plate on ctl through a landing below it, bottom plate on vss
-    landing_x, landing_y = x0 + 1.0, y + 1.0
-    drawing.top_landing(landing_x, landing_y, 2)
-    drawing.track("ctl", landing_y, landing_x)
-    cap_x, cap_y = landing_x - 1.0, landing_y + 2.0
-    drawing.cmim(cap_x, cap_y, 10.0)
-    drawing.box(TOPMETAL1, landing_x - 0.82, landing_y, landing_x + 0.82, cap_y)
-    drawing.bottom_tab("vss", cap_x, cap_y, 10.0)
+    drawing.capacitor("ctl", "vss", x0, y + 1.0, y + 3.0, 10.0)
 
     drawing.finish(1.0, bus_nets)
     return drawing.cell

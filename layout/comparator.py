@@ -73,23 +73,8 @@ class MirrorDrawing(Drawing):
         """A row of left-hand segments, their mirror images and segments centred on the axis, with one
         lane for each net and its twin. A supply named in gate_order gets a shield lane of its own."""
         segments = list(halves) + [mirrored(segment) for segment in halves] + list(centres)
-        sd_keys = list(dict.fromkeys(lane_key(net) for segment in segments for net in segment["diffusions"]))
-        gate_nets = list(gate_order) + [net for segment in segments for net in segment["gates"]]
-        gate_keys = list(dict.fromkeys(lane_key(net) for net in gate_nets))
-        sd_y = {key: y + 0.5 + index * PITCH for index, key in enumerate(sd_keys)}
-        activ = y + 0.5 + len(sd_keys) * PITCH + 0.6
-        tallest = max(segment["w"] for segment in segments)
-        gate_y = {key: activ + tallest + 1.2 + index * PITCH for index, key in enumerate(gate_keys)}
-        tap_y = activ + tallest + 1.2 + len(gate_keys) * PITCH + 0.5
-
-        spans = {"n": [], "p": []}
-        for segment in segments:
-            width, pins = self.mos(segment["kind"], segment["x"], activ, segment["w"], segment["l"],
-                                   segment["diffusions"], segment["gates"])
-            spans[segment["kind"]].append((segment["x"], segment["x"] + width))
-            for role, net, cx, start in pins:
-                lanes = sd_y if role == "sd" else gate_y
-                self.riser(net, cx, start, lanes[lane_key(net)])
+        sd_y, activ, gate_y, tap_y = self.lanes(y, segments, lane_key, gate_order)
+        spans = self.place(segments, activ, sd_y, gate_y, lane_key)
 
         # shields
         for net in gate_order:
@@ -97,16 +82,7 @@ class MirrorDrawing(Drawing):
                 for x in self.columns[net]:
                     self.track(net, gate_y[net], x)
 
-        if spans["n"]:
-            x0, x1 = min(s[0] for s in spans["n"]), max(s[1] for s in spans["n"])
-            self.tap("p", "vss", x0, x1, tap_y)
-        if spans["p"]:
-            ntap_y = tap_y + 1.2 if spans["n"] else tap_y
-            x0, x1 = min(s[0] for s in spans["p"]), max(s[1] for s in spans["p"])
-            self.tap("n", well, x0, x1, ntap_y)
-            self.box(NWELL, x0 - 0.6, activ - 0.6, x1 + 0.6, ntap_y + 0.6)
-            tap_y = ntap_y
-        return tap_y + 1.2
+        return self.taps(spans, activ, tap_y, well)
 
     def crossings(self, y, lanes):
         """Full lanes between the columns of a net, one lane each, for the nets that cross the axis."""

@@ -144,22 +144,36 @@ class Drawing:
     def band(self, y, segments, well="vdd"):
         """A row of transistor segments with source and drain tracks below, gate tracks above and taps on top."""
         segments = with_dummies(segments)
-        sd_nets = list(dict.fromkeys(net for segment in segments for net in segment["diffusions"]))
-        gate_nets = list(dict.fromkeys(net for segment in segments for net in segment["gates"]))
-        sd_y = {net: y + 0.5 + index * PITCH for index, net in enumerate(sd_nets)}
-        activ = y + 0.5 + len(sd_nets) * PITCH + 0.6
-        tallest = max(segment["w"] for segment in segments)
-        gate_y = {net: activ + tallest + 1.2 + index * PITCH for index, net in enumerate(gate_nets)}
-        tap_y = activ + tallest + 1.2 + len(gate_nets) * PITCH + 0.5
+        sd_y, activ, gate_y, tap_y = self.lanes(y, segments)
+        spans = self.place(segments, activ, sd_y, gate_y)
+        return self.taps(spans, activ, tap_y, well)
 
+    def lanes(self, y, segments, key=lambda net: net, gate_order=()):
+        """Heights of the source and drain tracks, the active area, the gate tracks and the taps. Nets
+        with the same key share a track height."""
+        sd_keys = list(dict.fromkeys(key(net) for segment in segments for net in segment["diffusions"]))
+        gate_nets = list(gate_order) + [net for segment in segments for net in segment["gates"]]
+        gate_keys = list(dict.fromkeys(key(net) for net in gate_nets))
+        sd_y = {net: y + 0.5 + index * PITCH for index, net in enumerate(sd_keys)}
+        activ = y + 0.5 + len(sd_keys) * PITCH + 0.6
+        tallest = max(segment["w"] for segment in segments)
+        gate_y = {net: activ + tallest + 1.2 + index * PITCH for index, net in enumerate(gate_keys)}
+        tap_y = activ + tallest + 1.2 + len(gate_keys) * PITCH + 0.5
+        return sd_y, activ, gate_y, tap_y
+
+    def place(self, segments, activ, sd_y, gate_y, key=lambda net: net):
+        """Draws the segments and their risers, and gives the spans of each kind."""
         spans = {"n": [], "p": []}
         for segment in segments:
             width, pins = self.mos(segment["kind"], segment["x"], activ, segment["w"], segment["l"],
                                    segment["diffusions"], segment["gates"])
             spans[segment["kind"]].append((segment["x"], segment["x"] + width))
             for role, net, cx, start in pins:
-                self.riser(net, cx, start, sd_y[net] if role == "sd" else gate_y[net])
+                self.riser(net, cx, start, (sd_y if role == "sd" else gate_y)[key(net)])
+        return spans
 
+    def taps(self, spans, activ, tap_y, well):
+        """The substrate tap over the NMOS, the well tap and n-well over the PMOS; gives the next band's y."""
         if spans["n"]:
             x0, x1 = min(s[0] for s in spans["n"]), max(s[1] for s in spans["n"])
             self.tap("p", "vss", x0, x1, tap_y)
@@ -249,6 +263,15 @@ class Drawing:
         self.box(METAL5, cap_x + size, tab_y - 0.5, tab_x + 0.5, tab_y + 0.5)
         self.stack(tab_x, tab_y, 2, 5)
         self.track(net, tab_y, tab_x)
+
+    def capacitor(self, top, bottom, x, landing_y, cap_y, size):
+        """A cap_cmim whose top plate drops to an M2 track of its net below it and whose bottom plate
+        leaves by a tab at its side."""
+        self.top_landing(x + 1.0, landing_y, 2)
+        self.track(top, landing_y, x + 1.0)
+        self.cmim(x, cap_y, size)
+        self.box(TOPMETAL1, x + 0.18, landing_y, x + 1.82, cap_y)
+        self.bottom_tab(bottom, x, cap_y, size)
 
     # WIRING
     def finish(self, bus_left, bus_nets):

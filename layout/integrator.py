@@ -1,4 +1,4 @@
-from drawing import PITCH, TOPMETAL1, Drawing, write
+from drawing import PITCH, Drawing, write
 
 PORTS = ["vdd", "vss", "vbp", "vp", "vd", "vcm", "vi"]
 STRIP = 61.7
@@ -60,18 +60,8 @@ def build():
     # Top plates on vx and miller, bottom plates on vi, so that vx sees no Metal5 plate
     cap_y = y + 3.0
     cint_x = x0 + 2.0
-    drawing.cmim(cint_x, cap_y, 36.5)
-    drawing.top_landing(cint_x + 1.0, y + 1.0, 2)
-    drawing.track("vx", y + 1.0, cint_x + 1.0)
-    drawing.box(TOPMETAL1, cint_x + 0.18, y + 1.0, cint_x + 1.82, cap_y)
-    drawing.bottom_tab("vi", cint_x, cap_y, 36.5)
-
-    miller_x = cint_x + 44.0
-    drawing.cmim(miller_x, cap_y, 20.0)
-    drawing.top_landing(miller_x + 1.0, y + 1.0 + PITCH, 2)
-    drawing.track("miller", y + 1.0 + PITCH, miller_x + 1.0)
-    drawing.box(TOPMETAL1, miller_x + 0.18, y + 1.0 + PITCH, miller_x + 1.82, cap_y)
-    drawing.bottom_tab("vi", miller_x, cap_y, 20.0)
+    drawing.capacitor("vx", "vi", cint_x, y + 1.0, cap_y, 36.5)
+    drawing.capacitor("miller", "vi", cint_x + 44.0, y + 1.0 + PITCH, cap_y, 20.0)
 
     drawing.finish(1.0, bus_nets)
     return drawing.cell

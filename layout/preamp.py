@@ -93,13 +93,7 @@ def build():
     drawing.label(TOPMETAL1, "iin", iin_x, y, 1.64)
     drawing.bottom_tab("vp", cf_x, cap_y, 23.0)
 
-    miller_x = cf_x + 30.0
-    miller_y = y + 1.0
-    drawing.top_landing(miller_x + 1.0, miller_y, 2)
-    drawing.track("miller", miller_y, miller_x + 1.0)
-    drawing.cmim(miller_x, cap_y, 31.0)
-    drawing.box(TOPMETAL1, miller_x + 0.18, miller_y, miller_x + 1.82, cap_y)
-    drawing.bottom_tab("vp", miller_x, cap_y, 31.0)
+    drawing.capacitor("miller", "vp", cf_x + 30.0, y + 1.0, cap_y, 31.0)
 
     drawing.finish(1.0, bus_nets)
     return drawing.cell
