@@ -15,8 +15,9 @@ run: extract
 	$(PYTHON) scripts/run_channel.py --config $(CONFIG) --range-na $(RANGE) --input-na $(IIN)
 
 # The drawn blocks' configurations run side by side on one core each, then the channel's on every
-# core. Each runs whatever the others' verdicts; the pending list is printed at the end, and the
-# worst exit status is kept.
+# core. They do not overlap, because the preamp's planted fault copies the project with its build
+# folder, which the channel's run writes. Each runs whatever the others' verdicts; the pending list
+# is printed at the end, and the worst exit status is kept.
 test: pytest extract
 	@status=0; mkdir -p build/logs; \
 	pids=; for block in $(DRAWN); do signoff run signoff/$$block.toml -j 1 > build/logs/$$block.log 2>&1 & pids="$$pids $$!"; done; \
@@ -68,15 +69,16 @@ flow:
 	bash flow/run.sh
 
 # Datasheet curves and characteristics. The preamp, recovery and sndr benches run again at each
-# corner. The channel densities and the table come from a whole signoff run of cosmo_faraday in RUN,
-# which RUN_NAME describes (for example "the clean-clone CI of commit abc1234"). Needs matplotlib
-# (requirements-doc.txt).
+# corner. The channel densities and the table come from a whole signoff run of cosmo_faraday in RUN
+# and of the comparator and DAC beside it, which RUN_NAME describes (for example "the clean-clone CI
+# of commit abc1234"). Needs matplotlib (requirements-doc.txt).
 datasheet: extract layout-plot
 	@test -n "$(RUN_NAME)" || { echo "set RUN_NAME to the run that made $(RUN)"; exit 1; }
 	signoff sim $(CONFIG) closed_loop transfer noise sndr preamp_recovery --corner typical,slow,fast --out build/datasheet
 	$(PYTHON) scripts/datasheet_plots.py --sim build/datasheet --run $(RUN) --run-name "$(RUN_NAME)" --out doc/plots \
 		$(foreach block,$(DRAWN),--block-layout $(block)=build/plots/$(block)_layout.png) --decimator-layout build/plots/decimator_layout.png
-	$(PYTHON) scripts/datasheet_table.py $(RUN)/spec/values.csv --run "$(RUN_NAME)" --out doc/characteristics.rst
+	$(PYTHON) scripts/datasheet_table.py $(RUN)/spec/values.csv $(dir $(RUN))comparator/spec/values.csv \
+		$(dir $(RUN))dac/spec/values.csv --run "$(RUN_NAME)" --out doc/characteristics.rst
 
 # The table is written whatever the verdict, and the verdict's exit status is kept.
 crossings: extract

@@ -24,7 +24,18 @@ xbias vdd 0 vbp bias
 xpreamp vdd 0 vbp iin iin range vcm vp preamp
 xintegrator vdd 0 vbp vp vd vcm vi integrator
 
-.dc iin -1.5n 1.5n 0.5p
-.meas dc null_current when v(vi)=v(vcm) cross=1
-.meas dc input_pa param='null_current*1e12'
+* NULL SEARCH
+* A 20 pA sweep over the whole span brackets the crossing, and a 0.5 pA sweep 40 pA either side of it
+* reads the null. One fine sweep over the span took 6,001 points, a quarter of a minute a sample
+* on the extracted integrator.
+.control
+dc iin -1.5n 1.5n 20p
+meas dc coarse_current when v(vi)=v(vcm) cross=1
+let low = coarse_current - 40p
+let high = coarse_current + 40p
+dc iin $&low $&high 0.5p
+meas dc null_current when v(vi)=v(vcm) cross=1
+let input_pa = null_current * 1e12
+print input_pa
+.endc
 .end

@@ -115,6 +115,46 @@ nonlinearity on the extracted netlist at every corner, both ranges.
   sums the preamp's rhigh units in scripts/measure.py. On the extracted preamp (``signoff sim`` of
   the noise bench at typical, 44 units) they make 48.5% of the output noise.
 
+Back-end layout
+---------------
+
+The integrator, comparator, DAC and bias are drawn like the preamp, each by a short gdstk script in
+layout/ on the primitives of layout/drawing.py, and each has its own configuration of kind analog
+(signoff/integrator.toml, comparator.toml, dac.toml and bias.toml) with DRC, LVS and one row on
+the extracted block. signoff/cosmo_faraday.toml simulates all five extracted blocks with their
+fingers joined, so no block keeps an estimated wire load. Only the wires between blocks, which
+channel.spice joins directly, are not modelled.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Area
+     - Extracted wiring
+     - Drawing
+   * - integrator
+     - 26,272 um2
+     - 848 fF
+     - A2's pair ABBA four times with dummies in its own n-well, the mirror ABBA with dummies,
+       the 60 strips of Rin, Rdac, Roff and the tap divider in one array with a dummy at each end,
+       Cint with its bottom plate on vi
+   * - comparator
+     - 1,092 um2
+     - 89 fF
+     - pair, latch and reset devices mirror images about one axis, the tail and clock inverter
+       on the axis, the SR latch below as two mirrored NOR gates
+   * - dac
+     - 144 um2
+     - 15 fF
+     - the four switches in one row of 1 um fingers sharing vd
+   * - bias
+     - 6,109 um2
+     - 205 fF
+     - m1 in the middle of the eight m2 units with dummies, the resistor as four unit strips
+       with dummies, the keep capacitor with its top plate on ctl
+
+Areas and wiring are from ``signoff run`` of each block's configuration on commit 260c384.
+
 Integrator
 ----------
 
@@ -137,6 +177,11 @@ Integrator
   device, eight times the mirror's W/L, which leaves 0.03 mV to 0.11 mV of built-in offset over the
   corners, and the zero resistor grew from 4 um to 24 um of rhigh (about 65 kOhm). The loop then
   crossed at 2.8 MHz to 4.0 MHz with 74.8 degrees at fast on the schematic.
+- **Extracted integrator.** vx carries 94 fF of wiring and vi 77 fF on the extracted integrator,
+  against the 20 fF each that the schematic used to carry. The loop keeps 71.2 degrees at fast on
+  it (signoff/integrator.toml), against 74.8 degrees on the schematic. The offset row on the
+  extracted preamp and integrator read -252 pA (3 sigma at 105 C, 1.08 V). Each of its 80 DC
+  sweeps took about 29 s on one core, against about 8 s with the schematic integrator.
 - **GBW at slow.** With 0.94 pF of compensation A2 reached only 2.3 MHz at slow. 0.6 pF with an
   rhigh zero resistor gives 3.4 MHz, and fast keeps 75 degrees.
 - **Probe artefact.** Above 100 MHz the loop probe on vcm picks up coupling through the pair's
@@ -158,6 +203,30 @@ Comparator and DAC
   A narrow tail sets the small current by W/L instead of by a large gate.
 - **DAC high level.** A 4u PMOS gave 1.53 kOhm at typical and would pass 2 kOhm at slow. The
   8u PMOS gives 1.10 kOhm at slow.
+- **Comparator DRC.** The first drawing broke pSD.b (0.04 um between the SR latch's pSD and the
+  clock inverter's), pSD.i (0.285 um of pSD around the narrow tail's gate) and M2.d (an M2 stub of
+  0.12 um2 under a single via). The latch PMOS moved out to 0.31 um, the tail's pSD grew to 0.30 um,
+  and every M2 wire is now at least 0.5 um long.
+- **Comparator symmetry.** 0.2 fF more on set moved the trip point by about +0.8 mV, and 0.2 fF on
+  side_p by about -1.3 mV (scratch runs). The first drawing left set and set_n 0.07 fF apart,
+  because clock_n ran on one side only and the lanes that cross the axis were ordered one way.
+  Shared nets now span both sides, the crossing order reads the same from either side with the
+  pair names swapped, and mirror columns have equal length. Extracted, set and set_n differ by
+  0.002 fF, and side_p and side_n, inp and inn match exactly.
+- **Comparator wire load.** The lanes and columns add 11.6 fF to each of set and set_n, against the
+  1 fF estimated, so the extracted comparator decides 1.8 to 1.9 times later (76 ns at typical,
+  122 ns at slow, 65 ns at fast, comparator bench) and draws about twice the current (0.17 uA at
+  typical). The bits are still right at +/-1 mV at every corner, with 0.33 mV to 0.55 mV of
+  kickback, and the flip-flop takes the bit 500 ns after the edge. An empty column between the two
+  columns of each latch node cut the coupling from set to set_n from 4.0 fF to 1.4 fF. A more
+  compact floorplan would remove the rest and was not drawn.
+- **DAC fingers.** Drawn as 1 um fingers, the low gate read 469 Ohm at slow on the extracted
+  netlist against 399 Ohm on the schematic's single 3 um device, because the model sees narrow
+  fingers. The schematic now gives ng, and the two agree within 0.01%. The worst share of Rdac is
+  at fast (0.041%), not at slow, because Rdac falls further than the gates' resistance there, so
+  the row of signoff/dac.toml holds at every corner.
+- **Negation in .meas.** ``lo_drop / -lo_current`` failed in ngspice ("wrongly determined
+  negation") and voided the DAC figure, so the deck writes ``(0 - lo_current)``.
 
 Bias
 ----
@@ -179,6 +248,30 @@ Bias
   own current.
 - **ngspice.** A ``.param`` named ``ln`` breaks the PSP model expressions, because it collides
   with the ``ln()`` function.
+- **Resistor as unit strips.** The 1u x 42.5u strip is now four 0.5u strips of 4.765 um in series,
+  at the width of the channel's other strips, with a dummy at each end. The unit keeps 63.0 kOhm
+  and 1.0009 uA at typical (1.0011 uA before). The heads are a larger share of a short strip, so
+  the current spreads slightly less over corners (0.517 uA to 2.013 uA, against 0.515 uA to
+  2.028 uA).
+- **Mirror fingers.** Splitting m4 into two 2 um fingers moved its Vgs by 3.5 mV, about 10% of
+  every op-amp current copied from vbp, so the cascodes and the mirror stay single fingers, matched
+  by facing pairs between dummies.
+- **Start-up leak on the extracted bias.** benches/startup.sp probed the start-up devices by name,
+  which an extracted netlist renumbers. The deck now copies the three start-up PMOS, holds their
+  terminals at the voltages of their own nets with followers that load nothing, and reads the
+  copies' currents. On the schematic the copies agreed with the devices' own currents within 5%
+  at every corner.
+- **Narrow pull-downs.** drawing.mos cannot contact a 0.15 um device, so layout/bias.py widens the
+  contact heads as the kit's own transistor cell does. Magic extracts w=0.15u.
+- **TopMetal1 width.** The keep capacitor's top plate sat 0.5 um to the side of its riser and left
+  a step narrower than TM1.a allows. The plate now covers the riser.
+- **Planted start-up fault on the drawn block.** With the start-up gate on vdd, the drawn block
+  still starts at slow, 236 us after a 1 us ramp, because the ramp couples through the wiring
+  capacitance. The schematic does not start within the run. The fault's patch changes the layout,
+  the schematic and the bench's copy alike, and bias_startup still fails.
+- **One mismatch draw for m2.** layout/merge_fingers.py joins the eight m2 units into one device,
+  so a mismatch sample of the channel draws m2 once, not eight times. signoff/bias.toml simulates
+  Magic's netlist with the units apart.
 
 Corner crossings
 ----------------

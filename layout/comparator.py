@@ -96,7 +96,7 @@ class MirrorDrawing(Drawing):
         """The 0.15 um tail stands on the axis with its channel running upwards, source below on the
         n-tap of the band underneath, drain above, and a gate contact on each side, so it is its own
         mirror image."""
-        strip, head, gap, length = 0.075, 0.18, 0.2, 10.0
+        strip, head, gap, length = 0.075, 0.18, 0.2, 5.0
         source = y + head
         gate_bottom = source + head + gap
         gate_top = gate_bottom + length
@@ -174,17 +174,17 @@ def build():
     # SR LATCH AND CLOCK BUFFER, NMOS
     # One NOR gate on each side of the axis, the clock inverter between them.
     y = drawing.band(0.0, [
-        left("n", -0.85, 0.5, 0.13, ["vss", "out", "vss"], ["set_n", "out_n"]),
+        left("n", -0.85, 1.0, 0.13, ["vss", "out", "vss"], ["set_n", "out_n"]),
     ], [
-        centred("n", 0.5, 0.13, ["clock_n", "vss"], ["clk"]),
+        centred("n", 1.0, 0.13, ["clock_n", "vss"], ["clk"]),
     ])
 
     # SR LATCH AND CLOCK BUFFER, PMOS
     # The clock inverter's PMOS is two 0.5 um fingers around its output, so it mirrors onto itself.
     y = drawing.band(y, [
-        left("p", -1.4, 1.0, 0.13, ["vdd", "out_pull", "out"], ["set_n", "out_n"]),
+        left("p", -1.4, 2.0, 0.13, ["vdd", "out_pull", "out"], ["set_n", "out_n"]),
     ], [
-        centred("p", 0.5, 0.13, ["vdd", "clock_n", "vdd"], ["clk", "clk"]),
+        centred("p", 1.0, 0.13, ["vdd", "clock_n", "vdd"], ["clk", "clk"]),
     ])
 
     # CROSSINGS

@@ -21,15 +21,27 @@ The datasheet is [doc/datasheet.rst](doc/datasheet.rst).
  [ bias ]  beta multiplier with start-up, vbp to A1 and A2
 ```
 
-![Preamp core layout](doc/plots/preamp_layout.png)
+Every analog block is drawn by a short gdstk script in layout/ on the shared primitives of
+layout/drawing.py, and plotted by layout/plot_layout.py:
 
-The preamp core is drawn (layout/preamp.py, plotted by layout/plot_layout.py): A1 in rows with its
-input pair in common centroid, the T-network and tap divider as one array of 41 equal rhigh strips,
-Cf with its top plate on iin, and the range switch under R3b. signoff/preamp.toml checks it with
-the kit's KLayout DRC and Magic/netgen LVS and judges the rows that the specification asks on
-extracted transistors on its extracted netlist. signoff/cosmo_faraday.toml simulates the same
-extracted netlist, with its parallel fingers joined by layout/merge_fingers.py (`make extract`), in
-every bench that holds the preamp. The other blocks are schematics with estimated wire loads.
+| Block | Drawing | Its own configuration and row |
+|---|---|---|
+| preamp | A1 in rows with its input pair in common centroid, the T-network and tap divider as one array of 41 equal rhigh strips, Cf with its top plate on iin, the range switch under R3b | signoff/preamp.toml: transimpedance, bandwidth, phase margin, nonlinearity |
+| integrator | A2's pair in common centroid and its mirror interdigitated, with dummies; Rin, Rdac, Roff and the tap divider as one array of 60 equal strips; Cint with its bottom plate on vi | signoff/integrator.toml: integrator loop phase margin |
+| comparator | pair, latch and reset devices mirror images about one axis, inp and inn routed alike | signoff/comparator.toml: decision right at +1 mV and -1 mV |
+| dac | the four switches side by side on one short vd | signoff/dac.toml: on-resistance against Rdac |
+| bias | m1 amid the eight m2 units, the resistor as equal unit strips, with dummies | signoff/bias.toml: start-up on ramps of 1 us and 1 ms |
+
+Each configuration checks its block with the kit's KLayout DRC and Magic/netgen LVS and judges its
+row on the extracted netlist at every corner. signoff/cosmo_faraday.toml simulates all five
+extracted netlists, with their parallel fingers joined by layout/merge_fingers.py
+(`make extract`), in every bench, the channel transients included.
+
+![Preamp core layout](doc/plots/preamp_layout.png)
+![Integrator layout](doc/plots/integrator_layout.png)
+![Comparator layout](doc/plots/comparator_layout.png)
+![DAC layout](doc/plots/dac_layout.png)
+![Bias layout](doc/plots/bias_layout.png)
 
 ## Results
 
@@ -123,22 +135,24 @@ python3 -m venv .venv && .venv/bin/pip install -r requirements.txt && PATH=$PWD/
 python3 -m venv .venv && .venv/bin/pip install -r requirements.txt && PATH=$PWD/.venv/bin:$PATH make test
 ```
 
-`make run` draws the preamp and converts a DC input of `IIN` nA on the `RANGE` nA range with the
+`make run` draws and extracts the analog blocks and converts a DC input of `IIN` nA on the `RANGE` nA range with the
 transistor channel at the typical corner, and prints the ones density, the model's density over
 the same window and the current read back from it. One such run takes about half an hour, because
 the channel transients need tight solver options around the retiming flip-flop
 (doc/design_notes.rst, channel transients).
-`make test` runs the measurement tests, draws and extracts the preamp (`make extract`), then runs
-`signoff run` on signoff/preamp.toml and signoff/cosmo_faraday.toml, and prints `signoff/pending`.
+`make test` runs the measurement tests, draws and extracts the five analog blocks (`make extract`),
+runs `signoff run` on the five block configurations side by side, one core each, then on
+signoff/cosmo_faraday.toml, and prints `signoff/pending`.
 `make bench NAME=transimpedance CORNER=slow` runs one bench at one corner. `make decimator` runs the
 decimator's cocotb bench and reset test, and `make flow` its OpenROAD flow (about 3 minutes).
 `make datasheet RUN_NAME=...` reruns the preamp, recovery and sndr benches at each corner and
 writes the datasheet's plots and characteristics table from them and from the whole signoff run in
-build/signoff/cosmo_faraday (it needs matplotlib, requirements-doc.txt). `make crossings` runs each
+build/signoff/cosmo_faraday and the comparator and DAC runs beside it (it needs matplotlib,
+requirements-doc.txt). `make crossings` runs each
 block's shortest benches at the corner crossings outside CI and writes doc/corner_crossings.rst, and
 `make behaviour` runs the power-up, range-change and overload decks of the channel at slow and fast
 outside CI, and `make behaviour-run NAME=overload CORNER=fast` one of them in its own folder, so
-that several can run side by side. Both simulate the preamp's extracted netlist. CI runs
+that several can run side by side. Both simulate the five extracted blocks. CI runs
 `.ci/run`, which builds its own virtual environment, runs `make test`, fails on any test failure
 and on any verdict but SIGNOFF PASS or SIGNOFF OPEN, and prints its own duration.
 
@@ -149,11 +163,11 @@ and on any verdict but SIGNOFF PASS or SIGNOFF OPEN, and prints its own duration
 | circuits | one SPICE subcircuit per block, and channel.spice that joins them |
 | rtl | the sinc2 decimator |
 | model | the real-number SystemVerilog model of the channel and its Icarus testbench |
-| layout | the gdstk script of the preamp core, the layout plot script, and the script that joins the fingers of its extracted netlist |
+| layout | one gdstk script per analog block on the shared primitives of drawing.py, the layout plot script, and the script that joins the fingers of the extracted netlists |
 | flow | the OpenROAD flow script of the decimator, its configuration, constraints and sign-off timing script |
 | benches | ngspice decks, one per bench of the sign-off configuration |
 | scripts | the modulator, sndr and decimator command benches, the model's block-deck runner, measurement code used by the benches, the flow's report reader, the datasheet generators and the run helper |
-| signoff | the configurations (channel and drawn preamp), the locked limits and the pending list |
+| signoff | the configurations (channel and each drawn block), the locked limits and the pending list |
 | crossings, behaviour | configurations run outside CI by make targets |
 | tests | pytest tests of the measurement code, the decimator's cocotb bench and reset testbench (tests/decimator), test inputs (cases), planted faults |
 | doc | datasheet with its plots and generated characteristics table, design review table, design notes, corner crossings, attempts on unmet items |
