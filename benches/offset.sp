@@ -25,13 +25,14 @@ xpreamp vdd 0 vbp iin iin range vcm vp preamp
 xintegrator vdd 0 vbp vp vd vcm vi integrator
 
 * NULL SEARCH
-* A 20 pA sweep over the whole span brackets the crossing, and a 0.5 pA sweep 40 pA either side of it
-* reads the null. One fine sweep over the span took 6,001 points, a quarter of a minute a sample
-* on the extracted integrator.
+* A 20 pA sweep over the whole span brackets the crossing, and a 0.5 pA sweep reads the null. One
+* fine sweep over the span took 6,001 points, a quarter of a minute a sample on the extracted
+* integrator. The fine sweep starts 200 pA below the crossing, where A2 still sits at its rail: one
+* sample started 40 pA below it found its operating point only through the transient fallback.
 .control
 dc iin -1.5n 1.5n 20p
 meas dc coarse_current when v(vi)=v(vcm) cross=1
-let low = coarse_current - 40p
+let low = coarse_current - 200p
 let high = coarse_current + 40p
 dc iin $&low $&high 0.5p
 meas dc null_current when v(vi)=v(vcm) cross=1

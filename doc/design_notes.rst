@@ -139,8 +139,8 @@ channel.spice joins directly, are not modelled.
        the 60 strips of Rin, Rdac, Roff and the tap divider in one array with a dummy at each end,
        Cint with its bottom plate on vi
    * - comparator
-     - 1,092 um2
-     - 89 fF
+     - 1,022 um2
+     - 91 fF
      - pair, latch and reset devices mirror images about one axis, the tail and clock inverter
        on the axis, the SR latch below as two mirrored NOR gates
    * - dac
@@ -153,7 +153,7 @@ channel.spice joins directly, are not modelled.
      - m1 in the middle of the eight m2 units with dummies, the resistor as four unit strips
        with dummies, the keep capacitor with its top plate on ctl
 
-Areas and wiring are from ``signoff run`` of each block's configuration on commit 260c384.
+Areas and wiring are from each block's configuration in the clean-clone CI of commit 374ece7.
 
 Integrator
 ----------
@@ -167,9 +167,11 @@ Integrator
   mirror. A 40u/4u pair alone brought it only to 1.54 mV, and with the mirror made very large the
   40u/4u pair left 0.26 mV, so the mirror held most of it. The pair is now 80u/4u (eight 10 um
   fingers a side) and the mirror 3u/24u, which runs it in strong inversion at a low gm. The same run
-  gives sigma(Vos2) = 0.322 mV (0.333 mV with the seeds of the integrator_amplifier_matching row of
-  signoff/cosmo_faraday.toml). The offset row on the extracted preamp with the schematic integrator
-  read 285 pA (3 sigma at 105 C, 1.08 V), against 380 pA before.
+  gives sigma(Vos2) = 0.322 mV, and the integrator_amplifier_matching row of
+  signoff/cosmo_faraday.toml read 0.308 mV in the clean-clone CI of commit 374ece7 (0.333 mV from
+  ``signoff sim`` of the same bench, whose samples are other draws). The offset row on the extracted
+  preamp with the schematic integrator read 285 pA (3 sigma at 105 C, 1.08 V), against 380 pA
+  before.
 - **Driver of the resized A2.** Eight units of the new 3u/24u mirror as the driver put 576 um2 of
   gate on stage1 and lowered the driver's gm, so the second pole fell under the crossover: the
   integrator loop read -4 degrees at typical and -16 degrees at fast. A larger Miller capacitor
@@ -178,10 +180,19 @@ Integrator
   corners, and the zero resistor grew from 4 um to 24 um of rhigh (about 65 kOhm). The loop then
   crossed at 2.8 MHz to 4.0 MHz with 74.8 degrees at fast on the schematic.
 - **Extracted integrator.** vx carries 94 fF of wiring and vi 77 fF on the extracted integrator,
-  against the 20 fF each that the schematic used to carry. The loop keeps 71.2 degrees at fast on
+  against the 20 fF each that the schematic used to carry. The loop keeps 71.3 degrees at fast on
   it (signoff/integrator.toml), against 74.8 degrees on the schematic. The offset row on the
-  extracted preamp and integrator read -252 pA (3 sigma at 105 C, 1.08 V). Each of its 80 DC
-  sweeps took about 29 s on one core, against about 8 s with the schematic integrator.
+  extracted preamp and integrator read -242.0 pA (3 sigma at 105 C, 1.08 V) in the clean-clone CI of
+  commit 374ece7.
+- **Offset sweep.** Each of the offset bench's 80 DC sweeps of 6,001 points took about 29 s on one
+  core with the extracted integrator, against about 8 s with the schematic. The bench now brackets
+  the null with a 20 pA sweep and reads it with a 0.5 pA sweep. Started 40 pA below the coarse
+  crossing, the fine sweep of one sample (-40 C) found its operating point only through ngspice's
+  transient fallback, so it now starts 200 pA below, and no sample needed the fallback in a
+  ``signoff sim`` of all 80. Against the old single sweep, 77 of 80 nulls agree within 0.02 pA and
+  three move by 12.2 pA, in either direction. In the one we reran, the bias's start-up latch sat in
+  its running state on both sweeps, so the cause lies elsewhere and was not traced. It moves the
+  3 sigma figure by under 2 pA.
 - **GBW at slow.** With 0.94 pF of compensation A2 reached only 2.3 MHz at slow. 0.6 pF with an
   rhigh zero resistor gives 3.4 MHz, and fast keeps 75 degrees.
 - **Probe artefact.** Above 100 MHz the loop probe on vcm picks up coupling through the pair's
@@ -214,12 +225,16 @@ Comparator and DAC
   pair names swapped, and mirror columns have equal length. Extracted, set and set_n differ by
   0.002 fF, and side_p and side_n, inp and inn match exactly.
 - **Comparator wire load.** The lanes and columns add 11.6 fF to each of set and set_n, against the
-  1 fF estimated, so the extracted comparator decides 1.8 to 1.9 times later (76 ns at typical,
-  122 ns at slow, 65 ns at fast, comparator bench) and draws about twice the current (0.17 uA at
-  typical). The bits are still right at +/-1 mV at every corner, with 0.33 mV to 0.55 mV of
-  kickback, and the flip-flop takes the bit 500 ns after the edge. An empty column between the two
-  columns of each latch node cut the coupling from set to set_n from 4.0 fF to 1.4 fF. A more
-  compact floorplan would remove the rest and was not drawn.
+  1 fF estimated, about 16 fF to clock_n and 20 fF to each of out and out_n. The first drawing
+  therefore decided 1.8 to 1.9 times later than the schematic (76 ns at typical, 122 ns at slow,
+  65 ns at fast, comparator bench), and each channel transient took 20% to 30% more time points
+  (doc/attempts/drawn_back_end_ci_cost.rst). An empty column between the two columns of each latch
+  node cut the coupling from set to set_n from 4.0 fF to 1.4 fF. The tail is now 5 um long instead of
+  10 um, and the clock inverter and the NOR gates are twice their first width. The extracted
+  comparator then decides in 41 ns at typical, 69 ns at slow and 34 ns at fast, right at +/-1 mV at
+  every corner, with 0.20 mV to 0.35 mV of kickback. A stronger latch alone decided later (85 ns),
+  because the starved tail then charges more capacitance. A more compact floorplan would remove
+  most of the wiring and was not drawn.
 - **DAC fingers.** Drawn as 1 um fingers, the low gate read 469 Ohm at slow on the extracted
   netlist against 399 Ohm on the schematic's single 3 um device, because the model sees narrow
   fingers. The schematic now gives ng, and the two agree within 0.01%. The worst share of Rdac is
@@ -276,8 +291,9 @@ Bias
 Corner crossings
 ----------------
 
-``make crossings`` ran each block's shortest testbenches at five crossings (doc/corner_crossings.rst,
-extracted preamp). Every block works at every crossing, and every figure meets its limit.
+``make crossings`` ran each block's shortest testbenches at five crossings (doc/corner_crossings.rst).
+The last run, on the circuits of commit 374ece7 with all five blocks extracted, ended in SIGNOFF
+PASS. Every block works at every crossing, and every figure meets its limit.
 
 - **Transimpedance at ss with bcs passives, hot.** The first run read -40.07% on the 3 nA range at
   ss MOS, bcs rhigh, 1.08 V and 105 C, 0.14% below the same crossing at ff, while the 30 nA range

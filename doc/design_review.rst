@@ -39,8 +39,9 @@ is listed in signoff/pending.
    * - D4
      - The offset budget at 27 C understated Z at 105 C.
      - medium
-     - A1's pair, sinks and mirror give sigma(Vos1) = 0.33 mV, A2 gives 1.1 mV (scratch mismatch
-       runs). With Rin = 1.7 Rdac, A2's offset reaches vp 3.5 times, not 2 times.
+     - A1's pair, sinks and mirror give sigma(Vos1) = 0.33 mV (scratch mismatch runs). A2, resized
+       for matching (P1), gives 0.33 mV. With Rin = 1.7 Rdac, A2's offset reaches vp 3.5 times, not
+       2 times.
      - offset row, 40 samples at -40 C and 105 C
    * - D5
      - With Cint open at DC, A2's operating point is railed and its margin means nothing.
@@ -59,7 +60,8 @@ is listed in signoff/pending.
      - At fast the second pole of A1 can fall to twice the crossover.
      - medium
      - A1's second pole is 9.6 to 17.5 times its loop crossover and its driver's gm tracks the pair;
-       it keeps 79.7 degrees in the 10 MOhm range at fast. A2 keeps 74.9 degrees at fast.
+       it keeps 79.7 degrees in the 10 MOhm range at fast. The resized A2 keeps 72.8 degrees at
+       fast on the extracted integrator.
      - phase_margin and integrator_phase_margin rows at fast
    * - D8
      - CI time of the channel transients and mismatch runs.
@@ -174,9 +176,12 @@ is listed in signoff/pending.
        clean clone of commit 8e8a363, and 6,747 s for commit 4ccb1f4 with the decimator and flow
        benches, on a day when each channel transient took 35 to 38 minutes. The last landing took
        7,121 s. A clean clone of commit d8a4d88 took 4,095 s on 2026-12-22, with three behaviour
-       runs beside it, and one of commit 25fd99d 3,168 s with the machine otherwise idle. Attempts 8 to 10 found no cheaper setting that ran every run. It stays
-       listed in signoff/pending.
-     - .ci/run duration line; doc/attempts/channel_transient_cost.rst, attempts 7 to 10
+       runs beside it, and one of commit 25fd99d 3,168 s with the machine otherwise idle. Attempts 8 to 10 found no cheaper setting that ran every run. With
+       all five blocks drawn and extracted, the comparator's wiring first took CI to 4,956 s
+       (commit 260c384); sized for its wiring, the comparator brought it to 3,622 s (commit
+       374ece7, machine otherwise idle). It stays listed in signoff/pending.
+     - .ci/run duration line; doc/attempts/channel_transient_cost.rst, attempts 7 to 10;
+       doc/attempts/drawn_back_end_ci_cost.rst
    * - N2
      - With the long rows first in the lock, the project's two full-scale runs start a partial
        fourth wave.
@@ -222,7 +227,8 @@ is listed in signoff/pending.
        load mirror holds most of it.
      - high
      - Pair and mirror resized together: an 80u/4u pair and a 3u/24u mirror give sigma(Vos2) =
-       0.333 mV (40 fixed-seed samples of A2 alone at typical), against 1.63 mV before. Eight
+       0.308 mV (40 fixed-seed samples of A2 alone at typical, clean-clone CI of commit 374ece7),
+       against 1.63 mV before. The offset row reads -242.0 pA, against 380 pA before. Eight
        mirror units as the driver pulled the integrator loop's margin below zero, so the driver is
        one 6u/6u device at eight times the mirror's W/L, with 0.03 mV to 0.11 mV of built-in offset
        (design notes, integrator).
@@ -241,7 +247,8 @@ is listed in signoff/pending.
        conversion row against vp passes whether or not the null works.
      - high
      - No channel transient is added to CI: the drawn back end adds four block configurations
-       that run side by side on one core each before the channel's.
+       that run side by side on one core each before the channel's, about 3 minutes with the
+       preamp's. The clean-clone CI of commit 374ece7 took 3,622 s with the machine otherwise idle.
      - .ci/run duration line
    * - P4
      - A reading of offset_az at one instant misses the hold-phase pedestal and A2's share.

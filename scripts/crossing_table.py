@@ -200,13 +200,14 @@ def corner_words(corner):
 
 
 def netlist_words(netlists, drawn):
-    # signoff labels a run schematic while any of its cells is one, so the drawn cells come from the configuration
-    if netlists == {"schematic"} and not drawn:
+    # signoff labels a run schematic while any of its cells is one, the kit's standard cells included,
+    # and configured where every cell comes from the configuration, so the drawn cells come from it
+    if netlists - {"schematic", "configured"}:
+        return f"The figures were simulated from these netlists: {', '.join(sorted(netlists))}."
+    if not drawn:
         return "Every figure was simulated from the SPICE schematics, and none from an extracted layout."
-    if netlists == {"schematic"}:
-        return (f"The drawn cells ({', '.join(drawn)}) were simulated from their extracted layouts, "
-                "and every other block from its SPICE schematic.")
-    return f"The figures were simulated from these netlists: {', '.join(sorted(netlists))}."
+    return (f"The drawn cells ({', '.join(drawn)}) were simulated from their extracted layouts, "
+            "and every other cell from its SPICE netlist.")
 
 
 def paragraph(words):

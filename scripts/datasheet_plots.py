@@ -178,7 +178,7 @@ def noise_density(sim, out):
     axes.set_ylabel("input noise density (fA/rtHz)")
     axes.grid(alpha=0.3, which="both")
     axes.legend(fontsize=7)
-    axes.set_title("Input-referred noise, 3 nA range (.noise estimate, extracted preamp)")
+    axes.set_title("Input-referred noise, 3 nA range (.noise estimate, extracted blocks)")
     credit(figure, "the noise bench at each corner")
     save(figure, out, "noise_density.png")
 
@@ -231,7 +231,7 @@ def densities(run, run_name, out):
     bottom.set_xlabel("input current (of full scale)")
     bottom.grid(alpha=0.3)
     bottom.legend(fontsize=6, ncol=2, loc="upper left", bbox_to_anchor=(0, -0.18))
-    top.set_title("Channel ones density against input\n(transistors with the extracted preamp, and the model)")
+    top.set_title("Channel ones density against input\n(transistors with every block extracted, and the model)")
     credit(figure, f"the modulator bench's runs in {run_name}")
     save(figure, out, "densities.png")
 

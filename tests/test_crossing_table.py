@@ -88,3 +88,14 @@ def test_drawn_cells_are_named_as_extracted(case):
     note = " ".join((case / "note.rst").read_text().split())
     assert "The drawn cells (preamp) were simulated from their extracted layouts" in note
     assert "none from an extracted layout" not in note
+
+
+def test_configured_runs_name_the_drawn_cells(case):
+    append(case / "small_crossings.toml", '\n[[cell]]\nname = "preamp"\nlayout = "build/gds/preamp.gds"\nparasitics = "c"\n')
+    values = case / "run" / "spec" / "values.csv"
+    values.write_text(values.read_text().replace(",schematic", ",configured", 1))
+    done = generate(case)
+    assert done.returncode == 0, done.stderr
+    note = " ".join((case / "note.rst").read_text().split())
+    assert "The drawn cells (preamp) were simulated from their extracted layouts" in note
+    assert "these netlists" not in note

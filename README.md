@@ -45,35 +45,43 @@ extracted netlists, with their parallel fingers joined by layout/merge_fingers.p
 
 ## Results
 
-The figures below come from one `.ci/run` in a clean clone of commit d8a4d88 on 2026-12-22, with
-an empty HOME, on 8 cores that three behaviour runs of the channel (one ngspice process each)
-shared with it for 39, 59 and all 68 of its minutes. It passed, both configurations ended in
-SIGNOFF PASS, and it printed a duration of 4,095 s, with channel transients of 15 to 22 minutes.
-That is inside the 90 minutes that the project holds CI to, but not the 45 minutes aimed at, and the
-last landing's CI took 7,121 s, so the cost of the channel transients stays listed as unmet
-(signoff/pending, channel_transient_cost). A second clean-clone `.ci/run`, of commit 25fd99d (which
-changes only documents, the generated datasheet files and the layout plot script), ran on the same
-day with nothing else on the 8 cores: it passed with the same figures and verdicts and printed
-3,168 s, with channel transients of 13 to 17 minutes. Every transistor figure is simulated on
-the preamp's extracted netlist (fingers joined), with the other blocks as schematics, and every one
-of the 24 channel transients ran to its end with no solver failure and no stray flip-flop
-transition. The noise figure is a `.noise` estimate of the preamp at its rest point. The SNDR
-figures come from the model, with its parameters measured by block decks at the same corner and its
-noise sized from a `.noise` estimate. The datasheet's table holds the minimum, typical and maximum
-of each figure from the same run.
+The figures below come from one `.ci/run` in a clean clone of commit 374ece7 on 2026-12-23, with an
+empty HOME and the machine otherwise idle. It passed, all six configurations ended in SIGNOFF PASS,
+and it printed a duration of 3,622 s, under the 70 minutes that the project holds an idle clean
+clone to. The five block configurations took about 3 minutes side by side. Its channel transients
+took 247,373 to 312,555 time points, each modulator run took about 16 to 18 minutes with its block
+decks and model, and all 24 transients ran to their end with no solver failure and no stray
+flip-flop transition. The first clean-clone run with the drawn back end
+(commit 260c384, on 2026-12-22, with scratch runs on one to three cores beside it for most of its
+second half) passed too but took 4,956 s, and its comparator's wiring added 20% to 30% to each
+transient's time points. The comparator of commit 374ece7 is sized for that
+wiring (doc/attempts/drawn_back_end_ci_cost.rst). The cost of a channel transient itself stays
+listed as unmet (signoff/pending, channel_transient_cost).
+
+Every transistor figure is simulated on the extracted netlists of all five analog blocks (fingers
+joined), except the integrator amplifier's matching, a run of A2 alone on its schematic. The noise
+figure is a `.noise` estimate of the preamp at its rest point. The SNDR figures come from the model,
+with its parameters measured by block decks at the same corner and its noise sized from a `.noise`
+estimate. The datasheet's table holds the minimum, typical and maximum of each figure from the same
+run. After that run the offset bench's fine sweep was moved to start 200 pA below the coarse
+crossing (design notes, integrator), and a `signoff sim` of the offset bench on commit 374ece7 with
+that deck read -242.7 pA against the -242.0 pA below.
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
 | Transimpedance against nominal, each range | -40% to +40% | -39.91% | fast, 3 nA range | extracted preamp |
 | -3 dB bandwidth with the 10 pF source | at least 1 kHz | 1289 Hz | slow, 3 nA range | extracted preamp |
 | Preamp loop phase margin | at least 55 deg | 77.4 deg | fast, 30 nA range | extracted preamp |
-| DC end-point nonlinearity, 11 inputs | at most 0.5% | 0.0039% | fast, 30 nA range | extracted preamp |
-| Input-referred offset, 3 sigma of 40 samples | at most 750 pA | -380 pA | 1.08 V, 105 C | extracted preamp, schematic integrator |
-| Input-referred noise, 10 Hz to 1 kHz (.noise estimate) | at most 10 pA (6 pA stretch) | 2.27 pA | typical | extracted preamp, schematic integrator |
-| Supply current of the converting channel | at most 100 uA | 21.4 uA | typical, 1.2 V | channel, extracted preamp |
-| Integrator loop phase margin | at least 55 deg | 74.9 deg | fast | schematic |
-| Reference start-up, ramps of 1 us and 1 ms | at most 100 us | 0.75 us | slow, 1 us ramp | schematic |
-| SNDR in 1 kHz, -1 dBFS 200 Hz sine, 3 nA range | at least 42 dB | 55.8 dB | slow, 105 C | model |
+| DC end-point nonlinearity, 11 inputs | at most 0.5% | 0.0038% | fast, 30 nA range | extracted preamp |
+| Input-referred offset, 3 sigma of 40 samples | at most 750 pA | -242.0 pA | 1.08 V, 105 C | extracted preamp and integrator |
+| Integrator amplifier offset, sigma of 40 samples (project row) | at most 0.4 mV | 0.308 mV | typical | A2 alone, schematic |
+| Input-referred noise, 10 Hz to 1 kHz (.noise estimate) | at most 10 pA (6 pA stretch) | 2.27 pA | typical | extracted preamp and integrator |
+| Supply current of the converting channel | at most 100 uA | 21.5 uA | typical, 1.2 V | channel, extracted blocks |
+| Integrator loop phase margin | at least 55 deg | 72.8 deg (71.3 deg alone) | fast | extracted integrator |
+| Reference start-up, ramps of 1 us and 1 ms | at most 100 us | 0.77 us (0.78 us alone) | slow, 1 us ramp | extracted bias |
+| Comparator decision at +1 mV and -1 mV (project row) | right | right | every corner | extracted comparator |
+| DAC on-resistance against Rdac (project row) | at most 0.1% | 0.041% | fast | extracted DAC |
+| SNDR in 1 kHz, -1 dBFS 200 Hz sine, 3 nA range | at least 42 dB | 55.6 dB | slow, 105 C | model |
 | SNDR, stretch | at least 50 dB | 56.3 dB | typical | model |
 | Decimator bench, failed checks | 0 | 0 | typical | model and RTL in Icarus |
 | Decimator outputs unknown after reset | 0 | 0 | typical | RTL in Icarus |
@@ -81,24 +89,30 @@ of each figure from the same run.
 | Decimator hold slack, slow and fast, 5% derate | at least 0 | 0.122 ns | fast | routed decimator |
 | Decimator routing violations | 0 | 0 | | routed decimator |
 | Decimator core area, stretch (reported) | none | 19,008 um2 | | routed decimator |
-| Ones density against vp, 256 cycles, typical | at most 1.5% | 0.28% | 3 nA range, -0.3 of full scale | channel, extracted preamp |
-| Ones density against vp, 256 cycles, every corner | at most 3% | 0.71% | fast, 30 nA range, +0.6 of full scale | channel, extracted preamp |
-| Model density against the transistors', typical | at most 2% | 0.13% | 3 nA range, -0.3 of full scale | model and channel, same window |
-| Ones density at full scale, slow | at most 3% | 0.073% | 3 nA range, +1 of full scale | channel, extracted preamp |
-| Stray flip-flop transitions, every channel transient | 0 | 0 | all 24 runs | channel, extracted preamp |
+| Ones density against vp, 256 cycles, typical | at most 1.5% | 0.13% | 30 nA range, -0.6 of full scale | channel, extracted blocks |
+| Ones density against vp, 256 cycles, every corner | at most 3% | 0.28% | fast, 3 nA range, +0.6 of full scale | channel, extracted blocks |
+| Model density against the transistors', typical | at most 2% | 0.15% | 3 nA range, +0.6 of full scale | model and channel, same window |
+| Ones density at full scale, slow | at most 3% | 0.080% | 3 nA range, -1 of full scale | channel, extracted blocks |
+| Stray flip-flop transitions, every channel transient | 0 | 0 | all 24 runs | channel, extracted blocks |
 | Preamp power-up to 1% of full scale (reported) | none | 827 us | slow, 3 nA range | extracted preamp |
 | Preamp overload recovery to 1% of full scale (reported) | none | 702 us | slow, 3 nA range, -4 times full scale | extracted preamp |
 
+A figure marked "alone" comes from the block's own configuration. The drawn blocks measure
+66,287 um2 (preamp), 26,272 um2 (integrator), 6,109 um2 (bias), 1,022 um2 (comparator) and
+144 um2 (DAC).
+
 The four planted faults were caught in that run: the layout fault (one R3b strip drawn to vcm)
-fails LVS, the start-up device's gate on vdd fails the start-up row (400.1 us), Rin drawn as 7
-strips instead of 17 brings the model's SNDR down to 17.1 dB, and a comb of the decimator that
+fails LVS, the start-up device's gate on vdd, drawn and extracted, fails the start-up row
+(235.5 us at slow), Rin drawn as 7 strips instead of 17 in the schematic and the layout brings the
+model's SNDR down to 17.1 dB, and a comb of the decimator that
 holds the sum before the frame's last bit gives 57 failed checks in the decimator bench.
 
 The densities are counted over the 256 bits between two falling clock edges, where the DAC
 switches, and corrected by vi at those edges, so they hold no window residue. The corner crossings
-(doc/corner_crossings.rst, extracted preamp) meet every row. The behaviour runs of the whole
-channel at slow and fast are in the design notes (channel behaviour): on the extracted preamp,
-power-up at slow recovered in 822.2 us, and overload in 591.5 us at slow and 352.5 us at fast.
+are in doc/corner_crossings.rst. The behaviour runs of the whole channel at slow and fast are in the
+design notes (channel behaviour). They ran on commit d8a4d88, with the preamp extracted and the
+other blocks as schematics: power-up at slow recovered in 822.2 us, and overload in 591.5 us at
+slow and 352.5 us at fast. They were not rerun on the drawn back end.
 
 ## Ports
 
