@@ -174,8 +174,9 @@ Integrator
   before.
 - **Driver of the resized A2.** Eight units of the new 3u/24u mirror as the driver put 576 um2 of
   gate on stage1 and lowered the driver's gm, so the second pole fell under the crossover: the
-  integrator loop read -4 degrees at typical and -16 degrees at fast. A larger Miller capacitor
-  (1.1 pF) brought fast back to 51 degrees at half the crossover. The driver is now one 6u/6u
+  integrator loop read -4 degrees at typical and -16 degrees at fast. A Miller capacitor of
+  2.4 pF with a longer zero resistor brought fast back only to 51 degrees, at a third of the
+  crossover. The driver is now one 6u/6u
   device, eight times the mirror's W/L, which leaves 0.03 mV to 0.11 mV of built-in offset over the
   corners, and the zero resistor grew from 4 um to 24 um of rhigh (about 65 kOhm). The loop then
   crossed at 2.8 MHz to 4.0 MHz with 74.8 degrees at fast on the schematic.
@@ -193,8 +194,10 @@ Integrator
   three move by 12.2 pA, in either direction. In the one we reran, the bias's start-up latch sat in
   its running state on both sweeps, so the cause lies elsewhere and was not traced. It moves the
   3 sigma figure by under 2 pA.
-- **GBW at slow.** With 0.94 pF of compensation A2 reached only 2.3 MHz at slow. 0.6 pF with an
-  rhigh zero resistor gives 3.4 MHz, and fast keeps 75 degrees.
+- **GBW at slow.** Before the resize, with 0.94 pF of compensation, A2 reached only 2.3 MHz at
+  slow. 0.6 pF with an rhigh zero resistor gave 3.4 MHz, and fast kept 75 degrees. After the resize
+  the loop crosses at 2.5 MHz at slow on the extracted integrator, because vx carries the larger
+  pair's gates.
 - **Probe artefact.** Above 100 MHz the loop probe on vcm picks up coupling through the pair's
   gate capacitance and the reading climbs back above unity, so the sweep stops at 100 MHz.
 - **Overload at slow (second plan reading).** With Rin = Rdac the DAC balances only +/-0.30 V at
