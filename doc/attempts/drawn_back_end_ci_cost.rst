@@ -67,4 +67,5 @@ otherwise idle, passed in 3,622 s, under the 70 minutes. Its channel transients 
 The five block configurations took about 3 minutes side by side ahead of the channel's, and the
 offset bench's 80 samples about 2 minutes on 8 cores. The time points per transient stay above the
 252,373 to 277,833 of the schematic comparator, so the cost of a channel transient stays listed in
-signoff/pending (channel_transient_cost).
+signoff/pending (channel_transient_cost). A clean-clone run of commit d63d738, whose offset bench starts its fine
+sweep 200 pA below the coarse crossing, passed in 3,552 s the same day, also on an idle machine.

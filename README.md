@@ -64,8 +64,11 @@ figure is a `.noise` estimate of the preamp at its rest point. The SNDR figures 
 with its parameters measured by block decks at the same corner and its noise sized from a `.noise`
 estimate. The datasheet's table holds the minimum, typical and maximum of each figure from the same
 run. After that run the offset bench's fine sweep was moved to start 200 pA below the coarse
-crossing (design notes, integrator), and a `signoff sim` of the offset bench on commit 374ece7 with
-that deck read -242.7 pA against the -242.0 pA below.
+crossing (design notes, integrator). A third clean-clone `.ci/run`, of commit d63d738 with that deck
+(the rest of its changes are documents, plots and the crossing table's wording), passed on the same
+day on an idle machine in 3,552 s, with every configuration in SIGNOFF PASS, the same figures but the
+offset, which read -242.7 pA against the -242.0 pA below, and no operating point needing ngspice's
+transient fallback.
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
