@@ -4,11 +4,11 @@ PYTHON_EXE ?= python3
 CORNER ?= typical
 NAME ?= modulator
 RUN ?= build/signoff/cosmo_faraday
-DECIMATOR_GDS := build/flow/results/ihp-sg13g2/sinc2_decimator/base/6_final.gds
+LOGIC_GDS := build/flow/results/ihp-sg13g2/frontend_logic/base/6_final.gds
 RANGE ?= 3
 IIN ?= 1
 
-.PHONY: run test pytest signoff pending bench comparator layout layout-plot extract decimator flow datasheet crossings behaviour behaviour-run clean
+.PHONY: run test pytest signoff pending bench comparator layout layout-plot extract decimator flow datasheet crossings behaviour behaviour-run channel-az model-az clean
 
 # Converts a DC input of IIN nA on the RANGE nA range with the transistor channel at typical.
 run: extract
@@ -44,7 +44,7 @@ comparator: extract
 	signoff sim $(CONFIG) comparator --corner typical,slow,fast
 
 # Drawn blocks. Their GDS is built, never committed; their plots in doc/ are.
-DRAWN := preamp bias integrator comparator dac
+DRAWN := preamp nulling bias integrator comparator dac
 
 layout:
 	@for block in $(DRAWN); do $(PYTHON) layout/$$block.py build/gds/$$block.gds || exit 1; done
@@ -59,7 +59,7 @@ extract: layout
 # KLayout pictures of the drawn blocks and the routed decimator, framed for doc/plots by datasheet_plots.py
 layout-plot: layout flow
 	@for block in $(DRAWN); do $(PYTHON_EXE) layout/plot_layout.py build/gds/$$block.gds build/plots/$${block}_layout.png || exit 1; done
-	$(PYTHON_EXE) layout/plot_layout.py $(DECIMATOR_GDS) build/plots/decimator_layout.png
+	$(PYTHON_EXE) layout/plot_layout.py $(LOGIC_GDS) build/plots/decimator_layout.png
 
 # The cocotb bench and reset test of the decimator, and its OpenROAD flow, alone
 decimator: extract
@@ -67,6 +67,22 @@ decimator: extract
 
 flow:
 	bash flow/run.sh
+
+# Converted zero of the whole channel with az = 0 and az = 1 at typical: two 708 us transients side
+# by side, with the sequencer's RTL in ngspice. About an hour; not part of CI.
+channel-az: extract cosim
+	signoff sim $(CONFIG) channel_az channel_zero --corner typical -j 2 --out build/channel_az
+
+# The model's converted zero with az = 0 and az = 1 at typical, its az rest level measured by the
+# offset_az deck at the same corner. A few minutes; not part of CI.
+model-az: extract
+	signoff sim $(CONFIG) model_az --corner typical -j 1 --out build/model_az
+
+# The sequencer's RTL for ngspice's d_cosim (Icarus), which benches/sequencer_cosim.sp loads
+.PHONY: cosim
+cosim:
+	mkdir -p build/cosim
+	iverilog -g2012 -o build/cosim/az_sequencer.vvp benches/cosim/az_sequencer_cosim.v rtl/az_sequencer.sv
 
 # Datasheet curves and characteristics. The preamp, recovery and sndr benches run again at each
 # corner. The channel densities and the table come from a whole signoff run of cosmo_faraday in RUN

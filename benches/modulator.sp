@@ -31,7 +31,13 @@ rreset reset_source rst_n 1k
 iin 0 iin dc {input_fs * full_scale_na * 1e-9}
 csensor iin 0 10p
 
-xdut vdd 0 iin range clk rst_n vcm vdac_lo vdac_hi dout channel
+
+* AUTO-ZERO OFF
+raz az 0 1k
+rphase_z phase_z 0 1k
+rphase_n phase_n 0 1k
+
+xdut vdd 0 iin range clk rst_n vcm vdac_lo vdac_hi dout az phase_z phase_n channel
 
 * PRESET
 * The operating point would leave A2 at a rail, from which vi takes tens of cycles to return.

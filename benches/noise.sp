@@ -17,7 +17,14 @@ csensor iin 0 10p
 
 * PREAMP INTO THE INTEGRATOR
 xbias vdd 0 vbp bias
-xpreamp vdd 0 vbp iin iin range vcm vp preamp
+
+* AUTO-ZERO OFF
+raz az 0 1k
+rphase_z phase_z 0 1k
+rphase_n phase_n 0 1k
+
+xpreamp vdd 0 vbp iin iin range vcm vp aux_p aux_n preamp
+xnulling vdd 0 vbp vcm iin az phase_z phase_n aux_p aux_n nulling
 xintegrator vdd 0 vbp vp vd vcm vi integrator
 
 * ngspice's noise of a clocked loop is not simulated; this .noise of the preamp at its rest point

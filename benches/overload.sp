@@ -35,7 +35,13 @@ iin 0 input dc {input_a} pwl(0 {input_a} 5u {input_a} 5.01u {overload_a} 55u {ov
 vinput input iin 0
 csensor iin 0 10p
 
-xdut vdd 0 iin range clk rst_n vcm vdac_lo vdac_hi dout channel
+
+* AUTO-ZERO OFF
+raz az 0 1k
+rphase_z phase_z 0 1k
+rphase_n phase_n 0 1k
+
+xdut vdd 0 iin range clk rst_n vcm vdac_lo vdac_hi dout az phase_z phase_n channel
 
 * PRESET
 * As in the modulator bench, vi and the summing node start at vcm so that A2 is linear from the start.

@@ -34,7 +34,14 @@ csensor iin 0 10p
 
 * PREAMP WITH ITS LOAD
 xbias vdd 0 vbp bias
-xpreamp vdd 0 vbp iin iin range vcm vp preamp
+
+* AUTO-ZERO OFF
+raz az 0 1k
+rphase_z phase_z 0 1k
+rphase_n phase_n 0 1k
+
+xpreamp vdd 0 vbp iin iin range vcm vp aux_p aux_n preamp
+xnulling vdd 0 vbp vcm iin az phase_z phase_n aux_p aux_n nulling
 xrin vp vcm 0 rhigh w=0.5u l=1150u
 
 * TRANSIMPEDANCE OF THIS CORNER

@@ -35,7 +35,13 @@ rreset reset_source rst_n 1k
 iin 0 iin dc {input_na * 1e-9}
 csensor iin 0 10p
 
-xdut vdd 0 iin range clk rst_n vcm vdac_lo vdac_hi dout channel
+
+* AUTO-ZERO OFF
+raz az 0 1k
+rphase_z phase_z 0 1k
+rphase_n phase_n 0 1k
+
+xdut vdd 0 iin range clk rst_n vcm vdac_lo vdac_hi dout az phase_z phase_n channel
 
 * PRESET
 * As in the modulator bench, vi and the summing node start at vcm so that A2 is linear from the start.

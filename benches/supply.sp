@@ -29,7 +29,13 @@ rreset reset_source rst_n 1k
 iin 0 iin dc 1n
 csensor iin 0 10p
 
-xdut vdd 0 iin range clk rst_n vcm vdac_lo vdac_hi dout channel
+
+* AUTO-ZERO OFF
+raz az 0 1k
+rphase_z phase_z 0 1k
+rphase_n phase_n 0 1k
+
+xdut vdd 0 iin range clk rst_n vcm vdac_lo vdac_hi dout az phase_z phase_n channel
 
 * Only the supply's own current is counted; the bench's references feed the resistor taps from vcm.
 .ic v(xdut.vi)=0.45 v(xdut.xintegrator.vx)=0.45

@@ -1,14 +1,21 @@
-.subckt opamp_preamp vdd vss vbp inp inn out
+.subckt opamp_preamp vdd vss vbp inp inn out aux_p aux_n
 
 * TAIL AND INPUT PAIR
 * The n-well of the pair is tied to its common source, so the body effect leaves the cold headroom alone.
 xtail tail vbp vdd vdd sg13_lv_pmos w=4u l=2u m=2               ; two bias units, 2 uA
-xinput_n fold_n inn tail tail sg13_lv_pmos w=40u l=4u           ; weak inversion, 160 um2 for 0.17 mV sigma(Vt)
-xinput_p fold_p inp tail tail sg13_lv_pmos w=40u l=4u           ; twin of xinput_n
+xinput_n fold_n inn tail tail sg13_lv_pmos w=16u l=2u           ; weak inversion; 32 um2 keeps its gate current near 10 pA at 105 C
+xinput_p fold_p inp tail tail sg13_lv_pmos w=16u l=2u           ; twin of xinput_n
+
+* AUXILIARY PAIR
+* The nulling amplifier trims A1 through this pair. With az = 0 both gates sit on vcm, and its own
+* mismatch reaches A1's input divided by the gm ratio.
+xaux_tail aux_tail vbp vdd vdd sg13_lv_pmos w=2.4u l=2u         ; 0.6 uA
+xaux_n fold_n aux_n aux_tail aux_tail sg13_lv_pmos w=8u l=4u    ; gm 0.3 of the main pair's
+xaux_p fold_p aux_p aux_tail aux_tail sg13_lv_pmos w=8u l=4u    ; twin of xaux_n
 
 * FOLDING SINKS
-xsink_n fold_n sink_gate vss vss sg13_lv_nmos w=10u l=48u       ; 1.3 uA, long for low gm against the pair, wide for Vdsat
-xsink_p fold_p sink_gate vss vss sg13_lv_nmos w=10u l=48u       ; twin of xsink_n
+xsink_n fold_n sink_gate vss vss sg13_lv_nmos w=12.4u l=48u     ; 1.55 uA, the pairs' 1.3 uA and the cascode's 0.25 uA
+xsink_p fold_p sink_gate vss vss sg13_lv_nmos w=12.4u l=48u     ; twin of xsink_n
 
 * NMOS CASCODES
 xcascode_n mirror cascode_gate fold_n vss sg13_lv_nmos w=4u l=8u   ; weak inversion at the 0.3 uA left after folding
@@ -22,7 +29,7 @@ xpcascode_p stage1 pcascode_gate stage1_drain vdd sg13_lv_pmos w=4u l=1u        
 
 * SINK BIAS
 xsink_source sink_gate vbp vdd vdd sg13_lv_pmos w=4u l=2u       ; one bias unit
-xsink_diode sink_gate sink_gate vss vss sg13_lv_nmos w=8u l=48u ; the sinks are 5/4 of it
+xsink_diode sink_gate sink_gate vss vss sg13_lv_nmos w=8u l=48u ; the sinks are 1.55 times it
 
 * NMOS CASCODE BIAS
 * The replica stands on rhigh, so the fold nodes settle at the drop across it, which follows the bias

@@ -1,12 +1,12 @@
 .include opamp_preamp.spice
 
-.subckt preamp vdd vss vbp iin sense range vcm vp
+.subckt preamp vdd vss vbp iin sense range vcm vp aux_p aux_n
 .param unit_length=82.37u
 
 * AMPLIFIER
 * The inverting input is its own port (sense), joined to iin at the pin, so that a testbench can break
 * the loop at a gate without touching the network.
-xamplifier vdd vss vbp vcm sense vp opamp_preamp
+xamplifier vdd vss vbp vcm sense vp aux_p aux_n opamp_preamp
 
 * T-NETWORK
 * Every leg is built from one rhigh unit strip (w=0.5u, unit_length, about 258 kOhm) so that the

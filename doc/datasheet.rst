@@ -24,6 +24,7 @@ Block diagram
                                    ^                                            |
                                    +------ vd --[ dac ]-------------------------+
    [ bias ]  beta multiplier with start-up, vbp to A1 and A2
+   [ nulling ]  auto-zero amplifier on A1's auxiliary pair, phases from the sequencer beside the decimator
 
 Ports
 -----
@@ -61,6 +62,11 @@ Ports
      - in
      - 0.15 V, 0.75 V
      - DAC levels
+   * - az
+     - in
+     - 0 or vdd
+     - vdd selects the auto-zero mode of the preamp (below). It may change at any time; the logic
+       synchronises it to clk
    * - dout
      - out
      - 0 to vdd
@@ -102,7 +108,7 @@ Electrical characteristics
 
 .. include:: characteristics.rst
 
-Every bench simulates the extracted netlists of the five analog blocks (Magic, with their parallel
+Every bench simulates the extracted netlists of the six analog blocks (Magic, with their parallel
 fingers joined), as the Source column says. The integrator amplifier's offset sigma is a run of A2
 alone on its schematic, and the comparator and DAC rows come from their own configurations
 (signoff/comparator.toml, signoff/dac.toml) beside the channel's. The SNDR comes from the real-number model of the modulator, whose parameters are measured by block decks at
@@ -171,6 +177,44 @@ resized (``make behaviour-run``, commit d8a4d88, 2026-12-22), power-up at slow t
 range change from 3 nA to 30 nA took 256.2 us at both corners, and power-up at fast 469.2 us.
 These runs were not repeated on the drawn back end.
 
+Auto-zero mode
+--------------
+
+With az = vdd the preamp's offset is nulled while its signal path stays in place. A nulling
+amplifier (cell nulling) trims A1 through an auxiliary input pair on A1's folding nodes. In phase Z
+it nulls its own offset on a 4 pF store, in phase N it senses A1's inputs and charges a 4 pF store
+on A1's auxiliary pair. Each store has a matched twin on the other gate of its pair, switched in
+step, so that switch charge and leakage are common to both gates. With az = 0 park switches hold
+every store on vcm and the channel is the one that the locked rows judge.
+
+The sequencer in the digital top counts a 64-cycle frame of clk, phase Z for 31 cycles and phase N
+for 31, with one cycle between them, and changes each phase on a falling clk edge, away from the
+comparator's decision. The frame repeats at 15.625 kHz, the fourth null of the sinc2 response, so
+the residue of the phase changes falls in a null of the decimator. az passes a two-flop
+synchroniser, and the first frame after it rises starts with phase Z.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Signal
+     - From
+     - Function
+   * - az
+     - pin
+     - 0 keeps the preamp as signed off, vdd selects the auto-zero mode
+   * - phase_z
+     - logic, through sg13g2_buf_1
+     - High for 31 cycles of each frame: the nulling amplifier nulls itself
+   * - phase_n
+     - logic, through sg13g2_buf_1
+     - High for 31 cycles of each frame: the nulling amplifier trims A1
+
+The auto-zero figures are project rows in the characteristics above. The offset row reads the
+input current at which the integrator's mean current over whole az periods is zero, with a bench
+servo keeping vi in range. The noise row is an estimate: A1 and the rest from a .noise run with the
+nulling amplifier detached, plus the nulling amplifier's white density folded by the sampling of
+both phases and its flicker weighted by (2 sin(pi f T))^2 with T the az period.
+
 Decimator
 ---------
 
@@ -233,3 +277,7 @@ Each analog block is a cell of its own, drawn by its script in layout/.
 .. figure:: plots/bias_layout.png
 
    The drawn bias.
+
+.. figure:: plots/nulling_layout.png
+
+   The drawn nulling amplifier: its four stores as one 2 x 2 array, each pair on a diagonal.

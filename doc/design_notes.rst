@@ -115,6 +115,115 @@ nonlinearity on the extracted netlist at every corner, both ranges.
   sums the preamp's rhigh units in scripts/measure.py. On the extracted preamp (``signoff sim`` of
   the noise bench at typical, 44 units) they make 48.5% of the output noise.
 
+Auto-zero mode
+--------------
+
+With az = vdd the preamp's offset is nulled without breaking its signal path. A1 carries an
+auxiliary PMOS pair on its folding nodes (8u/4u, 0.6 uA tail), whose gm is 0.30 of the main
+pair's (the low-frequency gain of the phase N loop in the noise_az bench is 1 / 0.30). The cell
+nulling (circuits/nulling.spice) holds the nulling amplifier An, four 4 pF cap_cmim stores, the
+phase and park switches and their drivers. An is one cascoded stage: a 4u/1u PMOS pair at
+0.25 uA, PMOS cascodes biased from a replica of the pair, and a cascoded NMOS mirror. An
+auxiliary pair at half the main pair's gm is its own null input. Its DC gain is 817 at typical,
+1,285 at slow and 268 at fast (scratch DC sweeps of the amplifier alone).
+
+- In phase Z the probe sits on vcm and An's output charges Cz on its own inverting auxiliary
+  gate, while the matched Cz on the other gate is switched to vcm in step.
+- In phase N the probe sits on sense and An's output charges Cn on A1's non-inverting auxiliary
+  gate, while the matched Cn on the other gate is switched to vcm.
+- With az = 0 park switches hold every store and both of A1's auxiliary gates on vcm, and the
+  sequencer keeps both phases low. Every locked row is judged in this state.
+
+Polarity on paper. A1's output is A (v(inp) - v(inn) + Vos + b (v(aux_p) - v(aux_n))) with
+b = 0.30, so its closed loop holds e = v(sense) - vcm at Vos + b v(aux_p) (aux_n on vcm). An gives
+v(aux_p) = -An e, so e = Vos / (1 + b An), a negative feedback. In phase Z An's output is
+An (Vos_n + bn (v(zero_p) - v(zero_n))) with the output on zero_n, so zero_n settles at
+An Vos_n / (1 + An bn), and the residue at An's input is Vos_n / (1 + An bn), again negative
+feedback. A1 inherits that residue, so An's loop gain in phase Z sets the floor.
+
+Polarity in a transient. benches/offset_az.sp at typical with A1's input started 1 mV off and An's
+store 10 mV off (start_error = 1 mV, start_offset = 10 mV, ``signoff sim`` on the extracted blocks)
+reads period estimates of -3.53, -2.72, -2.35 and -2.17 pA over periods five to eight, converging
+on the -2.0 pA read from a start at the null. A first run with A1's store alone 50 mV off brought
+A1's correction from 50 mV to -0.19 mV by the end of the first phase N, against 0.040 mV at the end.
+
+Failures met:
+
+- **A1's gate current.** A1's 40u/4u input pair drew 45 pA at 27 C and 63 pA at 105 C from sense
+  (bench of the preamp with a source between sense and iin, schematic). The null cannot remove an
+  input current, and 63 pA alone is most of the 100 pA of offset_az. The gate current is set by
+  the gate area (about 0.3 pA per um2 at 27 C in place), so the pair is now 16u/2u, which draws
+  9.4 pA at 105 C. With az = 0 the offset grows from -242.7 pA (clean-clone CI of commit d63d738) to -569 pA (3 sigma about the mean
+  at 105 C, 40 samples, extracted preamp) against the 750 pA limit, and the noise estimate from
+  2.27 pA to 3.45 pA (schematic), against 10 pA.
+- **An's gain.** A five-transistor An had a gain of 37, so the offset it had nulled at one output
+  level in phase Z moved by the 4.8 mV difference of its levels over 37 in phase N, and A1 kept
+  80 uV. A two-stage An with a 4 pF Miller capacitor had the gain, but its output node carried the
+  capacitor from one phase into the next: each phase N began with a 1 mV step on Cn, 284 uV at
+  A1's input and 4 mV on vp for 6 us, about 4 pA. The single cascoded stage has a small output node,
+  and each store is its load.
+- **Cascode headroom.** With the pair's replica 0.2 V of rhigh below its source, An's cascodes had
+  66 mV at an output on vcm and the gain was 72. At 0.08 V the cascodes keep 0.17 V and the pair
+  0.15 V.
+- **NMOS mirror.** With the PMOS side cascoded the gain stayed at 76, because the kit's 16 um NMOS
+  mirror has an Early voltage of about 4 V (the halo implants, as in A1). A cascoded mirror with a
+  wide-swing bias on 0.12 V of rhigh gives the 817.
+- **Probe floating in the gaps.** At first the probe returned to vcm with phase Z, so it floated
+  through the 1 us gap after N, took up the switches' charge and drove An's output 28 mV away
+  before phase N connected it to Cn. The probe now returns to vcm whenever phase N is low.
+- **Leakage into sense.** With transmission gates and half-size dummies the probe switches left
+  1.37 fC per period in sense at 105 C and 4.6 fC at fast (switch_charge bench): the PMOS halves
+  leak from their n-wells into sense, and an inverted dummy or a wider NMOS gate tunnels into it.
+  Minimum NMOS switches without dummies leave 0.02 fC at 105 C and 0.12 fC at fast. Their channel
+  charge goes in at one edge and comes back at the other.
+- **Droop.** Both stores of a pair drift by about 0.26 mV over a hold phase at 105 C (the switches'
+  and the auxiliary gates' leakage), common to both gates. At the start of phase N the matched gate
+  returns to vcm while An takes up the other, so A1 sees a step of about 75 uV, corrected within
+  about 5 us. The offset bench reads it in the mean over whole periods.
+- **Offset bench servo.** A proportional servo had to close below the preamp's 2 kHz pole, and its
+  period estimates still spread by up to 5 pA after ten periods. The servo now has an 80 us lead
+  that cancels the pole and closes near 5 kHz.
+- **Offset bench preset.** With only vi preset, A2 left the operating point for a rail in some
+  samples, the servo then drove iin to -2.9 nA and the preamp to its rail, and 23 of 80 samples had
+  not settled within 1 pA after eight periods (one spread by 855 pA). The summing node vx is now
+  preset too, as in the modulator bench.
+- **Settling from A1's raw offset.** Started with its stores on vcm, the first phase N nulled A1's
+  raw offset, about 0.5 mV at 3 sigma, which is 10 mV on vp, and vp then settled with the network's
+  80 us. Ten periods left the period estimates spreading by up to 2.2 pA, and the reading needs
+  about twelve to fall below 0.3 pA. A bench source now holds A1's input error at zero in the
+  operating point and lets go after 1 ns, so the correction starts at its null, and eight periods
+  suffice. The settling from an offset start is the polarity check's run. With 1 mS the operating
+  point failed in 2 of 22 samples and fell back to ngspice's transient start, which left A1 at its
+  rail. 10 uS and a nodeset on the store converge in every sample.
+- **Settling check.** The reading fails unless the four period estimates agree within 3 pA. A run
+  that has settled still scatters by up to 2.2 pA from period to period (sample 20 at 105 C: 7.41,
+  5.19, 6.31 and 6.22 pA, with every store and vp periodic), from the solver's steps through the
+  phase edges, and 1 pA failed it. The unsettled runs above drifted by 5 pA to 855 pA.
+- **Solver time.** The offset bench took 110 s a run on the extracted preamp and integrator with
+  the default sparse solver, and 35 s with either block as a schematic, for the same 31,000
+  iterations. KLU takes about 22 s.
+- **XSPICE and gear order 1.** With maxord=1 and any XSPICE bridge in the circuit, ngspice-45 writes
+  past a heap block as the transient starts (valgrind), and a run aborted with a corrupted heap near
+  169 us. The decks with d_cosim set maxord=2.
+- **d_cosim and a DC sweep.** A d_cosim instance serves one analysis: after the channel deck's DC
+  sweep Icarus reported "This VVP simulation has already run and can not be reused", and the phases
+  never moved in the transient that followed. The channel deck now runs the transient alone.
+- **A store line beside a phase line.** In the first drawn cell the zero_p bus line ran beside
+  phase_z_n, 3.1 fF against 0.13 fF for zero_n, and the offset with az = 1 read +80.5 pA against
+  -2.0 pA on the schematic cell (typical, offset_az deck). The phase lines now run on the inner side
+  of the bus, every store line lies between quiet lines, and zero_n and zero_p see the same coupling
+  to every phase line within 1 aF. aux_n still has 1.8 fF to az_n, which does not switch while
+  az = 1.
+- **pSD spacing.** PMOS segments drawn 0.5 um apart left 0.14 um between their pSD implants
+  (0.31 um needed). They are now 0.3 um apart, so their implants merge.
+- **Two wells in one row.** The preamp's input and auxiliary pairs share one row and its tracks in
+  two n-wells 2.44 um apart (1.8 um needed between wells of different nets). The second well's tap
+  sits one track pitch higher, because its track ran into the first tap on its way to the bus.
+- **AC sources in one deck.** The noise_az deck first ran every AC source at once. The channel's
+  1 A input swung its vp by 1e8 V and moved vcm through its 100 Ohm source, which put 11,000 on the
+  referral copy's output. Each source now has no AC level in the netlist and is turned on alone,
+  and the referral copy has its own bias and vcm.
+
 Back-end layout
 ---------------
 

@@ -238,25 +238,42 @@ is listed in signoff/pending.
      - The auto-zero offset budget left out the switch charge into sense, An's residual offset,
        A2's built-in offset and droop.
      - high
-     - Belongs to the auto-zero mode, which is not built yet (signoff/pending, auto_zero_mode).
-       A2's built-in offset after the resize is 0.03 mV to 0.11 mV, inside the 0.23 mV of the
-       budget.
-     - not covered yet; offset_az row with the mode
+     - Both stores are differential: each 4 pF cap_cmim has a matched twin on the other gate of its
+       pair, with a matched switch switched in step, and the store switches are transmission gates
+       with half-size dummies. The probe switches that reach sense are single minimum NMOS devices
+       without dummies, because the PMOS halves and the dummies leaked 1.37 fC per period into
+       sense at 105 C; they leave at most 0.12 fC (fast). A1's input pair is 16u/2u, so its gate
+       current at 105 C is 9.4 pA instead of 63 pA, which the budget had also left out. An is one
+       cascoded stage with a DC gain of 268 to 1,285, so its own residue is a few uV
+       (design notes, auto-zero mode).
+     - offset_az row, 40 samples at 1.08 V, -40 C and 105 C; switch_charge row at every corner, in
+       signoff/cosmo_faraday.toml and on the drawn cell alone in signoff/nulling.toml
    * - P3
      - A channel transient with az = 1 in CI would start a fourth wave of 13 to 38 minutes, and a
        conversion row against vp passes whether or not the null works.
      - high
-     - No channel transient is added to CI: the drawn back end adds four block configurations
-       that run side by side on one core each before the channel's, about 3 minutes with the
-       preamp's. The clean-clone CI of commit 374ece7 took 3,622 s with the machine otherwise idle.
-     - .ci/run duration line
+     - No channel transient is added to CI. The channel with az = 1 (sequencer RTL in ngspice by
+       d_cosim) and with az = 0 runs outside CI (``make channel-az``, 708 us each), and the design
+       notes record its converted zero, the density at zero input against mid-scale. The drawn back
+       end added five block configurations that run side by side before the channel's.
+     - make channel-az record in the design notes; .ci/run duration line
    * - P4
      - A reading of offset_az at one instant misses the hold-phase pedestal and A2's share.
      - medium-high
-     - Belongs to the auto-zero mode, which is not built yet (signoff/pending, auto_zero_mode).
-     - not covered yet; offset_az bench with the mode
+     - The offset is the input current at which the integrator's mean current over whole az periods
+       is zero: Cint times the change of vi across each of the last four of eight periods, with a
+       bench servo on iin that keeps vi in range. The reading fails unless the four period estimates
+       agree within 3 pA (scripts/autozero.py). 40 samples at 1.08 V read -54.5 pA to +41.7 pA
+       (mean and 3 sigma) at 105 C and -36.5 pA to +31.1 pA at -40 C, against -569 pA with az = 0
+       (``signoff sim`` of the row on the six extracted blocks, 2026-12-23).
+     - offset_az row; tests/test_autozero.py (a known pedestal that a one-instant reading gets
+       wrong, a moving servo, a garbled or short record)
    * - P5
      - A .noise run with phase N frozen misses the folding of An's sampled noise.
      - medium
-     - Belongs to the auto-zero mode, which is not built yet (signoff/pending, auto_zero_mode).
-     - not covered yet; noise_az row with the mode
+     - noise_az is a stated estimate: the channel from .noise with An detached, plus An's white
+       density times the sum over both phases of 2 f_n / f_az, with each phase's noise bandwidth
+       f_n from an AC run of its loop, plus An's flicker weighted by (2 sin(pi f T))^2 with T the az
+       period. The fold factor is 27.7 (128 kHz and 88 kHz loops) and the estimate 6.55 pA.
+     - noise_az row; tests/test_autozero.py (a first-order loop's noise bandwidth, a known fold
+       factor, the flicker weight, a band not covered)

@@ -1,10 +1,12 @@
 PROJECT_ROOT := $(abspath $(dir $(DESIGN_CONFIG))/..)
 
-export DESIGN_NAME     = sinc2_decimator
-export DESIGN_NICKNAME = sinc2_decimator
+export DESIGN_NAME     = frontend_logic
+export DESIGN_NICKNAME = frontend_logic
 export PLATFORM        = ihp-sg13g2
 
-export VERILOG_FILES      = $(PROJECT_ROOT)/rtl/sinc2_decimator.sv
+export VERILOG_FILES      = $(PROJECT_ROOT)/rtl/sinc2_decimator.sv \
+                            $(PROJECT_ROOT)/rtl/az_sequencer.sv \
+                            $(PROJECT_ROOT)/rtl/frontend_logic.sv
 export SYNTH_HDL_FRONTEND = slang
 export SDC_FILE           = $(PROJECT_ROOT)/flow/constraint.sdc
 

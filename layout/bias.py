@@ -1,39 +1,10 @@
-from drawing import ACTIV, CONT, GATPOLY, PITCH, SOURCE_DRAIN, Drawing, spice_parameter, write
+from drawing import PITCH, SOURCE_DRAIN, Drawing, spice_parameter, write
 
 PORTS = ["vdd", "vss", "vbp"]
-CONTACT_TO_GATE = 0.14   # so that a widened head clears the gate by 0.07
-HEAD = 0.30              # contact plus 0.07 on every side
-
-
-class BiasDrawing(Drawing):
-    def mos(self, kind, x, y, w, l, diffusions, gates):
-        if w >= HEAD:
-            return super().mos(kind, x, y, w, l, diffusions, gates)
-
-        # NARROW NMOS
-        # Below 0.3 um the channel cannot hold a contact, so each source and drain gets a square head
-        # of active around its contact, as the kit's own transistor cell draws it.
-        pitch = l + 2 * CONTACT_TO_GATE + 0.16
-        width = HEAD + len(gates) * pitch
-        middle = y + w / 2
-        self.box(ACTIV, x, y, x + width, y + w)
-        pins = []
-        for index, net in enumerate(diffusions):
-            cx = x + HEAD / 2 + index * pitch
-            self.square(ACTIV, cx, middle, HEAD)
-            self.square(CONT, cx, middle, 0.16)
-            pins.append(("sd", net, cx, middle + 0.13))
-        cy = y + w + 0.45
-        for index, net in enumerate(gates):
-            left = x + HEAD / 2 + 0.08 + CONTACT_TO_GATE + index * pitch
-            self.box(GATPOLY, left, y - 0.18, left + l, cy + 0.15)
-            self.square(CONT, left + l / 2, cy, 0.16)
-            pins.append(("gate", net, left + l / 2, cy - 0.13))
-        return width, pins
 
 
 def build():
-    drawing = BiasDrawing("bias", PORTS)
+    drawing = Drawing("bias", PORTS)
     bus_nets = PORTS + ["vn", "vs", "drain", "cascode", "ctl", "hold", "pull1", "pull2", "pull3"]
     x0 = len(bus_nets) * PITCH + 2.0
 

@@ -35,6 +35,8 @@ VIAS = [None, VIA1, VIA2, VIA3, VIA4]
 PITCH = 0.7            # M2 tracks and M3 bus lines
 SOURCE_DRAIN = 0.38    # contact plus 0.11 to each gate
 CONTACT_PITCH = 0.36
+HEAD = 0.30             # a narrow device's contact head, contact plus 0.07 on every side
+CONTACT_TO_GATE = 0.14  # so that a widened head clears the gate by 0.07
 
 
 def spice_parameter(circuit, name):
@@ -101,6 +103,8 @@ class Drawing:
 
     # TRANSISTORS
     def mos(self, kind, x, y, w, l, diffusions, gates):
+        if w < HEAD:
+            return self.narrow_mos(kind, x, y, w, l, diffusions, gates)
         pitch = l + SOURCE_DRAIN
         width = len(gates) * pitch + SOURCE_DRAIN
         self.box(ACTIV, x, y, x + width, y + w)
@@ -127,6 +131,33 @@ class Drawing:
             pins.append(("gate", net, cx, cy - 0.13))
         return width, pins
 
+    def narrow_mos(self, kind, x, y, w, l, diffusions, gates):
+        # Below 0.3 um the channel cannot hold a contact, so each source and drain gets a square head
+        # of active around its contact, as the kit's own transistor cell draws it.
+        pitch = l + 2 * CONTACT_TO_GATE + 0.16
+        width = HEAD + len(gates) * pitch
+        middle = y + w / 2
+        self.box(ACTIV, x, y, x + width, y + w)
+        if kind == "p":
+            self.box(PSD, x - 0.18, y - 0.3, x + width + 0.18, y + w + 0.3)
+        pins = []
+        for index, net in enumerate(diffusions):
+            cx = x + HEAD / 2 + index * pitch
+            self.square(ACTIV, cx, middle, HEAD)
+            self.square(CONT, cx, middle, 0.16)
+            pins.append(("sd", net, cx, middle + 0.13))
+        cy = y + w + 0.45
+        for index, net in enumerate(gates):
+            left = x + HEAD / 2 + 0.08 + CONTACT_TO_GATE + index * pitch
+            if l >= 0.3:
+                self.box(GATPOLY, left, y - 0.18, left + l, cy + 0.15)
+            else:
+                self.box(GATPOLY, left, y - 0.18, left + l, cy)
+                self.square(GATPOLY, left + l / 2, cy, 0.3)
+            self.square(CONT, left + l / 2, cy, 0.16)
+            pins.append(("gate", net, left + l / 2, cy - 0.13))
+        return width, pins
+
     # TAPS
     def tap(self, kind, net, x0, x1, y):
         self.box(ACTIV, x0, y - 0.18, x1, y + 0.18)
@@ -148,6 +179,19 @@ class Drawing:
         spans = self.place(segments, activ, sd_y, gate_y)
         return self.taps(spans, activ, tap_y, well)
 
+
+    def well_band(self, y, groups):
+        """A row of PMOS groups, each in an n-well of its own net, that share the source, drain and gate
+        tracks, as (top, source and drain track heights, gate track heights). Each further well has its
+        tap one pitch higher, because its track would otherwise run into the previous tap on its way
+        left to the bus."""
+        groups = [(with_dummies(segments), well) for segments, well in groups]
+        sd_y, activ, gate_y, tap_y = self.lanes(y, [segment for segments, _ in groups for segment in segments])
+        top = y
+        for index, (segments, well) in enumerate(groups):
+            spans = self.place(segments, activ, sd_y, gate_y)
+            top = max(top, self.taps(spans, activ, tap_y + index * PITCH, well))
+        return top, sd_y, gate_y
     def lanes(self, y, segments, key=lambda net: net, gate_order=()):
         """Heights of the source and drain tracks, the active area, the gate tracks and the taps. Nets
         with the same key share a track height."""

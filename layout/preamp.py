@@ -1,12 +1,13 @@
 from drawing import PITCH, TOPMETAL1, Drawing, spice_parameter, write
 
-PORTS = ["vdd", "vss", "vbp", "sense", "range", "vcm", "vp"]
+# Every port but iin ends on a bus line at the left edge, where the nulling amplifier's cell will sit.
+PORTS = ["vdd", "vss", "vbp", "sense", "range", "vcm", "vp", "aux_p", "aux_n"]
 
 
 def build():
     drawing = Drawing("preamp", PORTS)
     length = spice_parameter("preamp", "unit_length")
-    bus_nets = PORTS + ["tail", "fold_n", "fold_p", "sink_gate", "cascode_gate", "cascode_drop", "mirror",
+    bus_nets = PORTS + ["tail", "aux_tail", "fold_n", "fold_p", "sink_gate", "cascode_gate", "cascode_drop", "mirror",
                         "mirror_drain", "stage1", "stage1_drain", "pcascode_gate", "pcascode_drop", "load_gate",
                         "miller", "shunt", "range_n"]
     x0 = len(bus_nets) * PITCH + 2.0
@@ -17,11 +18,11 @@ def build():
     # FOLDING SINKS
     # two rows crossed (AB over BA), a dummy at each end of each row, the diode beside
     y = drawing.band(0.0, [
-        seg("n", 0, 5, 48, ["fold_p", "vss", "fold_n"], ["sink_gate"] * 2, dummy="vss"),
+        seg("n", 0, 6.2, 48, ["fold_p", "vss", "fold_n"], ["sink_gate"] * 2, dummy="vss"),
         seg("n", 198, 8, 48, ["sink_gate", "vss"], ["sink_gate"]),
     ])
     y = drawing.band(y, [
-        seg("n", 0, 5, 48, ["fold_n", "vss", "fold_p"], ["sink_gate"] * 2, dummy="vss"),
+        seg("n", 0, 6.2, 48, ["fold_n", "vss", "fold_p"], ["sink_gate"] * 2, dummy="vss"),
     ])
 
     # NMOS CASCODES AND SECOND-STAGE LOAD
@@ -41,6 +42,7 @@ def build():
         seg("p", 16, 4, 1, ["mirror", "mirror_drain"], ["pcascode_gate"]),
         seg("p", 19, 4, 1, ["stage1_drain", "stage1"], ["pcascode_gate"]),
         seg("p", 22, 4, 1, ["pcascode_gate", "pcascode_drop", "pcascode_gate", "pcascode_drop"], ["pcascode_gate"] * 3),
+        seg("p", 30, 2.4, 2, ["aux_tail", "vdd"], ["vbp"]),
     ])
 
     # PMOS MIRROR AND DRIVER
@@ -50,12 +52,16 @@ def build():
         seg("p", 30, 2, 6, ["vp", "vdd"] * 8 + ["vp"], ["stage1"] * 16),
     ])
 
-    # INPUT PAIR
-    # ABBAABBA in 10 um fingers with a dummy at each end, in its own n-well on the common source
+    # INPUT AND AUXILIARY PAIRS
+    # Each pair is common centroid with a dummy at each end, in an n-well on its own common source: the
+    # input pair ABBAABBA and the auxiliary pair ABBA, both in 4 um fingers.
     pair = ["fold_n", "tail", "fold_p", "tail", "fold_n", "tail", "fold_p", "tail", "fold_n"]
-    y = drawing.band(y, [
-        seg("p", 0, 10, 4, pair, ["sense", "vcm", "vcm", "sense", "sense", "vcm", "vcm", "sense"], dummy="tail"),
-    ], well="tail")
+    auxiliary = ["fold_n", "aux_tail", "fold_p", "aux_tail", "fold_n"]
+    y, _, _ = drawing.well_band(y, [
+        ([seg("p", 0, 4, 2, pair, ["sense", "vcm", "vcm", "sense", "sense", "vcm", "vcm", "sense"], dummy="tail")],
+         "tail"),
+        ([seg("p", 29, 4, 4, auxiliary, ["aux_n", "aux_p", "aux_p", "aux_n"], dummy="aux_tail")], "aux_tail"),
+    ])
 
     # RANGE SWITCH AND INVERTER
     # under R3b, the strips 34 to 39 of the network array

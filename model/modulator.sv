@@ -11,6 +11,8 @@ module modulator (
     // PREAMP
     input  real    z_ohm,
     input  real    vp_rest,
+    input  real    vp_rest_az,      // rest level with the nulling amplifier on
+    input  logic   az,
     input  real    vp_low,
     input  real    vp_high,
     input  real    pole_hz,
@@ -70,7 +72,7 @@ module modulator (
         dout = 1'b0;
         vd = vd_low;
         vi = vcm;
-        target = vp_rest - z_ohm * iin;
+        target = (az ? vp_rest_az : vp_rest) - z_ohm * iin;
         vp = target < vp_low ? vp_low : (target > vp_high ? vp_high : target);
     end
 
@@ -105,7 +107,7 @@ module modulator (
             vd = dout ? vd_high : vd_low;
         end
 
-        target = vp_rest - z_ohm * (iin + noise);
+        target = (az ? vp_rest_az : vp_rest) - z_ohm * (iin + noise);
     end
 
     always @(negedge rst_n) begin

@@ -13,6 +13,9 @@ module modulator_tb;
     real    iin;
 
     real    z_ohm, vp_rest, vp_low, vp_high, pole_hz, noise_a_rthz;
+    real    vp_rest_az;
+    logic   az;
+    integer az_level;
     real    rin_cint_s, rdac_cint_s, vp_null, integrator_gain, vi_low, vi_high;
     real    comparator_offset_v, vd_low, vd_high;
     real    vcm, clock_hz, first_rising_s;
@@ -43,6 +46,9 @@ module modulator_tb;
     initial begin
         require("z_ohm", z_ohm);
         require("vp_rest", vp_rest);
+        require("vp_rest_az", vp_rest_az);
+        require_integer("az", az_level);
+        az = az_level != 0;
         require("vp_low", vp_low);
         require("vp_high", vp_high);
         require("pole_hz", pole_hz);

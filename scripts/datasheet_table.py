@@ -21,6 +21,10 @@ CHARACTERISTICS = [
     ("Input offset, 3 sigma of 40 samples", "1.08 V, -40 C and 105 C", ["offset"], "", "extracted preamp and integrator"),
     ("Input noise, 10 Hz to 1 kHz", "3 nA range (.noise estimate)", ["noise"], "", "extracted preamp and integrator"),
     ("Supply current", "converting, 1.2 V", ["supply_current"], "", "channel, extracted blocks"),
+    ("Input offset with az = 1, mean and 3 sigma of 40 samples", "1.08 V, -40 C and 105 C", ["offset_az"], "", "extracted blocks"),
+    ("Input noise with az = 1, 10 Hz to 1 kHz", "3 nA range (estimate, An folded)", ["noise_az"], "", "extracted preamp and integrator, An's schematic"),
+    ("Supply current with az = 1", "bias, preamp, nulling, integrator, 1.2 V", ["supply_az"], "", "extracted blocks"),
+    ("Switch charge into sense per az period", "leakage included", ["switch_charge"], "", "extracted blocks"),
     ("Integrator amplifier offset, sigma of 40 samples", "A2 alone", ["integrator_amplifier_matching"], "", "schematic"),
     ("Integrator loop phase margin", "", ["integrator_phase_margin"], "", "extracted integrator"),
     ("Reference start-up", "supply ramps of 1 us and 1 ms", ["bias_startup"], "", "extracted bias"),
@@ -34,9 +38,10 @@ CHARACTERISTICS = [
     ("Power-up time to 1% of full scale", "30 nA range", ["preamp_power_up"], "full_scale_na=30", "extracted preamp"),
     ("Overload recovery to 1% of full scale", "3 nA range", ["preamp_overload_recovery"], "full_scale_na=3", "extracted preamp"),
     ("Overload recovery to 1% of full scale", "30 nA range", ["preamp_overload_recovery"], "full_scale_na=30", "extracted preamp"),
-    ("Decimator setup slack", "slow and fast Liberty, 5% derate", ["setup_slack"], "", "routed decimator"),
-    ("Decimator hold slack", "slow and fast Liberty, 5% derate", ["hold_slack"], "", "routed decimator"),
-    ("Decimator core area", "", ["decimator_area"], "", "routed decimator"),
+    ("Auto-zero sequencer bench, failed checks", "phases against a reference, every falling edge", ["sequencer_bench"], "", "RTL in Icarus"),
+    ("Digital top setup slack", "slow and fast Liberty, 5% derate", ["setup_slack"], "", "routed digital top"),
+    ("Digital top hold slack", "slow and fast Liberty, 5% derate", ["hold_slack"], "", "routed digital top"),
+    ("Digital top core area", "", ["decimator_area"], "", "routed digital top"),
 ]
 
 

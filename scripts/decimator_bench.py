@@ -11,6 +11,7 @@ from pathlib import Path
 # The cocotb runner hands this sys.path to the simulator's Python, which imports the tests from it.
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "tests" / "decimator"))
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "tests" / "sequencer"))
 import parameters  # noqa: E402
 from bench import BenchError, environment  # noqa: E402
 import reference  # noqa: E402
@@ -18,9 +19,11 @@ import reference  # noqa: E402
 ROOT = Path(__file__).resolve().parents[1]
 TESTBENCH = ROOT / "tests" / "decimator"
 DECIMATOR = ROOT / "rtl" / "sinc2_decimator.sv"
+LOGIC = [DECIMATOR, ROOT / "rtl" / "az_sequencer.sv", ROOT / "rtl" / "frontend_logic.sv"]
 SOURCES = [ROOT / "model" / "modulator.sv", DECIMATOR, TESTBENCH / "decimator_top.sv"]
-RESET_SOURCES = [TESTBENCH / "reset_tb.sv", DECIMATOR]
+RESET_SOURCES = [TESTBENCH / "reset_tb.sv", *LOGIC]
 TESTS = ("dc_inputs", "sine", "all_zeros", "all_ones")
+SEQUENCER_TESTS = ("reset_and_start", "frames", "az_low", "az_drop", "reset_mid_frame")
 FULL_SCALE_NA = 3
 SEED = 1
 RESET_TIMEOUT_S = 120
@@ -142,6 +145,26 @@ def run_cocotb(runner, blocks, folder):
     return failures, max(worst for _, _, worst in tally.values())
 
 
+def run_sequencer(runner, folder):
+    """Failed checks of the sequencer's cocotb tests, run on the digital top."""
+    folder = folder.resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    checks = folder / "checks.jsonl"
+    results = folder / "results.xml"
+    checks.unlink(missing_ok=True)
+    results.unlink(missing_ok=True)
+    try:
+        runner.build(sources=LOGIC, hdl_toplevel="frontend_logic", build_dir=folder / "build",
+                     timescale=("1ns", "1ps"), build_args=["-g2012"], always=True,
+                     log_file=folder / "build.log")
+        runner.test(test_module="sequencer_checks", hdl_toplevel="frontend_logic", test_dir=folder,
+                    build_dir=folder / "build", extra_env={"SEQUENCER_CHECKS": str(checks)}, seed=SEED,
+                    results_xml=str(results), log_file=folder / "sim.log")
+    except (RuntimeError, SystemExit, ValueError, OSError) as error:
+        raise BenchError(f"the sequencer's cocotb simulation failed ({error}), see {folder}") from None
+    return count_failures(read_results(results), read_checks(checks), SEQUENCER_TESTS)
+
+
 def run_reset(folder):
     folder.mkdir(parents=True, exist_ok=True)
     binary = folder / "reset_tb.vvp"
@@ -176,15 +199,17 @@ def main():
         if not all(math.isfinite(value) for value in blocks.values()):
             raise BenchError("a model parameter is not finite")
 
-        # MODEL AND DECIMATOR, THEN RESET
+        # MODEL AND DECIMATOR, SEQUENCER, THEN RESET OF THE DIGITAL TOP
         failures, worst = run_cocotb(runner, blocks, folder / "cocotb")
         bound = reference.error_bound(blocks)
+        sequencer_failures = run_sequencer(icarus_runner(), folder / "sequencer")
         unknown = run_reset(folder / "reset")
     except (BenchError, parameters.ParameterError, OSError) as error:
         print(f"decimator_bench.py: {error}", file=sys.stderr)
         return 1
 
     print(f"failures = {failures}")
+    print(f"sequencer_failures = {sequencer_failures}")
     print(f"unknown_outputs = {unknown}")
     print(f"worst_input_error_counts = {worst:.1f}")
     print(f"input_error_bound_counts = {bound:.1f}")

@@ -83,22 +83,34 @@ def compile_model(workdir):
     return binary
 
 
-def run_model(parameters, workdir, *, falling_edges, seed, input_a=0.0, sine=None):
+def az_rest_level(parameters, offset_az_a):
+    """Rest level of vp with az = 1, from the input offset that the offset_az bench measures at the
+    model's corner: the input current at which vp sits at vp_null."""
+    values = checked(parameters)
+    return values["vp_null"] + values["z_ohm"] * float(offset_az_a)
+
+
+def run_model(parameters, workdir, *, falling_edges, seed, input_a=0.0, sine=None, vp_rest_az=None):
     """Runs the model for falling_edges clock periods on input_a plus an optional sine (amplitude in A,
-    frequency in Hz) and returns its record. Runs that may overlap must use their own workdir, because
-    the record file there is rewritten by every run."""
+    frequency in Hz) and returns its record. With vp_rest_az given the model runs with az = 1 on that
+    rest level. Runs that may overlap must use their own workdir, because the record file there is
+    rewritten by every run."""
     values = checked(parameters)
     falling_edges = int(falling_edges)
     if falling_edges < 1:
         raise ModelError("the run needs at least one falling edge")
     amplitude, frequency = sine if sine is not None else (0.0, 0.0)
+    # With az = 0 the model never reads vp_rest_az.
+    az = {"az": 0 if vp_rest_az is None else 1,
+          "vp_rest_az": values["vp_rest"] if vp_rest_az is None else float(vp_rest_az)}
     stimulus = {"vcm": conversion.VCM, "clock_hz": conversion.CLOCK_HZ,
                 "first_rising_s": conversion.FIRST_RISING_S, "input_a": float(input_a),
                 "sine_a": float(amplitude), "sine_hz": float(frequency)}
     binary = compile_model(workdir)
     record = Path(workdir) / RECORD
     record.unlink(missing_ok=True)
-    command = ["vvp", "-n", str(binary), *plusargs(values), *plusargs(stimulus),
+    command = ["vvp", "-n", str(binary), *plusargs(values), *plusargs(stimulus), f"+az={az['az']}",
+               f"+vp_rest_az={az['vp_rest_az']:.17g}",
                f"+seed={int(seed)}", f"+falling_edges={falling_edges}", f"+record={record}"]
     try:
         done = subprocess.run(command, capture_output=True, text=True, timeout=TIMEOUT_S)
@@ -136,11 +148,11 @@ def read_record(path, falling_edges):
 
 # DENSITY
 
-def model_density(parameters, workdir, *, input_a, seed):
+def model_density(parameters, workdir, *, input_a, seed, vp_rest_az=None):
     """Corrected ones density over the counted window at a DC input, the raw ones in it and the record."""
     values = checked(parameters)
     record = run_model(values, workdir, falling_edges=conversion.WINDOW_START + conversion.CYCLES + 1,
-                       seed=seed, input_a=input_a)
+                       seed=seed, input_a=input_a, vp_rest_az=vp_rest_az)
 
     # The testbench stops at the rising edge after the last recorded falling edge.
     try:
@@ -160,12 +172,14 @@ def main():
     parser.add_argument("--input-a", type=float, required=True)
     parser.add_argument("--seed", type=int, default=1)
     parser.add_argument("--workdir", required=True)
+    parser.add_argument("--offset-az-a", type=float, help="input offset with az = 1 at this corner; runs the model with az = 1")
     arguments = parser.parse_args()
 
     try:
         parameters = json.loads(Path(arguments.parameters).read_text())
+        rest = None if arguments.offset_az_a is None else az_rest_level(parameters, arguments.offset_az_a)
         density, ones, record = model_density(parameters, arguments.workdir, input_a=arguments.input_a,
-                                              seed=arguments.seed)
+                                              seed=arguments.seed, vp_rest_az=rest)
     except (OSError, json.JSONDecodeError, ModelError) as error:
         print(f"model.py: {error}", file=sys.stderr)
         return 1

@@ -54,6 +54,6 @@ def test_typical_only_and_slack_columns(tmp_path):
     blocks = text.split("   * - ")[2:]
     rows = [[line.strip().lstrip("-").strip() for line in block.strip().split("\n")] for block in blocks]
     noise = next(row for row in rows if row[0].startswith("Input noise"))
-    slack = next(row for row in rows if row[0].startswith("Decimator setup slack"))
+    slack = next(row for row in rows if row[0].startswith("Digital top setup slack"))
     assert noise[2:5] == ["", "2.27", ""]
     assert slack[2:5] == ["490", "", ""]

@@ -9,11 +9,14 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "scripts"))
 sys.path.insert(0, str(ROOT / "tests" / "decimator"))
+sys.path.insert(0, str(ROOT / "tests" / "sequencer"))
 import decimator_bench  # noqa: E402
 import model  # noqa: E402
 import reference  # noqa: E402
+import sequencer_reference as sequencer  # noqa: E402
 
 TYPICAL = json.loads((ROOT / "tests" / "cases" / "decimator" / "typical_parameters.json").read_text())
+SEQUENCER_CASES = ROOT / "tests" / "cases" / "sequencer"
 FULL_SCALE_A = 3e-9
 MODULUS = 2 ** 17
 
@@ -201,3 +204,95 @@ def test_reset_log_is_read():
         decimator_bench.read_reset_log("reset_checks = 0\nunknown_outputs = 0\n")
     with pytest.raises(decimator_bench.BenchError):
         decimator_bench.read_reset_log("reset_checks = 605\nunknown_outputs = x\n")
+
+
+# SEQUENCER RESULTS
+
+def test_sequencer_failed_checks_and_a_crashed_test_are_counted():
+    outcome = decimator_bench.read_results(SEQUENCER_CASES / "results.xml")
+    tally = decimator_bench.read_checks(SEQUENCER_CASES / "checks.jsonl")
+    assert decimator_bench.count_failures(outcome, tally, decimator_bench.SEQUENCER_TESTS) == 4
+
+
+def test_sequencer_results_without_its_tests_fail(tmp_path):
+    (tmp_path / "results.xml").write_text(RESULTS)
+    outcome = decimator_bench.read_results(tmp_path / "results.xml")
+    tally = decimator_bench.read_checks(SEQUENCER_CASES / "checks.jsonl")
+    with pytest.raises(decimator_bench.BenchError):
+        decimator_bench.count_failures(outcome, tally, decimator_bench.SEQUENCER_TESTS)
+
+
+def test_garbled_sequencer_results_fail(tmp_path):
+    text = (SEQUENCER_CASES / "results.xml").read_text()
+    (tmp_path / "results.xml").write_text(text[:len(text) // 2])
+    with pytest.raises(decimator_bench.BenchError):
+        decimator_bench.read_results(tmp_path / "results.xml")
+    lines = (SEQUENCER_CASES / "checks.jsonl").read_text().splitlines()
+    (tmp_path / "checks.jsonl").write_text("\n".join(lines[:2] + [lines[2].replace('"failures": 0', '"failed": 0')]))
+    with pytest.raises(decimator_bench.BenchError):
+        decimator_bench.read_checks(tmp_path / "checks.jsonl")
+
+
+# SEQUENCER REFERENCE
+
+def az_high(edges):
+    return [(1, 1, index == 0) for index in range(edges)]
+
+
+def test_reference_runs_the_frame_from_az():
+    phases = sequencer.expected_phases(az_high(140))
+    assert sequencer.runs(phases) == [["-", 2], ["Z", 31], ["-", 1], ["N", 31], ["-", 1],
+                                      ["Z", 31], ["-", 1], ["N", 31], ["-", 1], ["Z", 10]]
+
+
+def test_reference_stops_with_az_and_with_reset():
+    edges = az_high(40) + [(0, 1, False)] * 10 + [(1, 1, False)] * 40
+    phases = sequencer.expected_phases(edges)
+    assert phases[41] == (0, 1) and phases[42] == (0, 0)
+    assert sequencer.runs(phases[42:]) == [["-", 10], ["Z", 31], ["-", 1], ["N", 6]]
+
+    edges = az_high(40) + [(1, 1, True)] + [(1, 1, False)] * 40
+    phases = sequencer.expected_phases(edges)
+    assert phases[39] == (0, 1) and phases[40] == (0, 0)
+    assert sequencer.runs(phases[40:]) == [["-", 2], ["Z", 31], ["-", 1], ["N", 7]]
+
+    edges = az_high(10) + [(1, 0, True)] * 3 + [(1, 1, False)] * 10
+    assert sequencer.runs(sequencer.expected_phases(edges)) == [["-", 2], ["Z", 8], ["-", 5], ["Z", 8]]
+
+
+def test_an_ideal_record_keeps_the_frame_rules():
+    phases = sequencer.expected_phases(az_high(300) + [(0, 1, False)] * 20 + [(1, 1, False)] * 100)
+    assert sequencer.frame_faults(phases) == []
+
+
+def mangled(runs):
+    return [{"-": (0, 0), "Z": (1, 0), "N": (0, 1), "ZN": (1, 1)}[state] for state, length in runs for _ in range(length)]
+
+
+@pytest.mark.parametrize("runs", [
+    [["-", 5], ["Z", 32], ["-", 1], ["N", 31], ["-", 1], ["Z", 4]],
+    [["-", 5], ["Z", 31], ["-", 1], ["N", 30], ["-", 1], ["Z", 4]],
+    [["-", 5], ["Z", 62], ["-", 1], ["N", 62], ["-", 1], ["Z", 4]],
+    [["-", 5], ["N", 31], ["-", 1], ["Z", 31], ["-", 1], ["N", 4]],
+    [["-", 5], ["Z", 31], ["N", 31], ["-", 1], ["Z", 4]],
+    [["-", 5], ["Z", 31], ["-", 2], ["N", 31], ["-", 1], ["Z", 4]],
+    [["-", 5], ["Z", 31], ["-", 1], ["Z", 31], ["-", 1], ["N", 4]],
+    [["-", 5], ["Z", 30], ["ZN", 1], ["N", 30], ["-", 1], ["Z", 4]],
+])
+def test_a_broken_frame_is_caught(runs):
+    assert sequencer.frame_faults(mangled(runs)) != []
+
+
+def test_an_unknown_phase_is_caught():
+    phases = sequencer.expected_phases(az_high(100))
+    phases[50] = (None, 0)
+    assert sequencer.frame_faults(phases) != []
+
+
+def test_changes_off_the_falling_edges_are_caught():
+    falling = {1000, 2000, 3000}
+    assert sequencer.stray_changes([(1000, "phase_z", "1"), (3000, "phase_z", "0")], falling) == []
+    assert len(sequencer.stray_changes([(1500, "phase_z", "1"), (3000, "phase_n", "1")], falling)) == 1
+    assert len(sequencer.stray_changes([(2000, "phase_n", "1"), (2000, "phase_n", "0")], falling)) == 1
+    assert sequencer.stray_changes([(120, "phase_n", "0")], falling, resets={120}) == []
+    assert len(sequencer.stray_changes([(120, "phase_n", "1")], falling, resets={120})) == 1

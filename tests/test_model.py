@@ -148,3 +148,23 @@ def test_garbled_record_fails(tmp_path, text):
 def test_missing_record_fails(tmp_path):
     with pytest.raises(model.ModelError):
         model.read_record(tmp_path / "record.txt", 2)
+
+
+# AUTO-ZERO REST LEVEL
+
+def test_az_rest_level_puts_mid_scale_at_the_measured_offset(workdir):
+    offset = 40e-12
+    rest = model.az_rest_level(TYPICAL, offset)
+    assert rest == pytest.approx(TYPICAL["vp_null"] + TYPICAL["z_ohm"] * offset, rel=1e-12)
+    density, _, record = model.model_density(TYPICAL, workdir, input_a=offset, seed=1, vp_rest_az=rest)
+    assert np.allclose(record.vp, TYPICAL["vp_null"], rtol=0, atol=1e-9)
+    assert density == pytest.approx(balance(TYPICAL, TYPICAL["vp_null"]), abs=0.003)
+
+
+def test_az_rest_level_moves_the_density_the_right_way(workdir):
+    # A positive offset lifts the rest level, which gives fewer ones at zero input than with az = 0.
+    plain = model.model_density(TYPICAL, workdir, input_a=0.0, seed=1)[0]
+    lifted = model.az_rest_level(TYPICAL, 300e-12)
+    assert lifted > TYPICAL["vp_rest"]
+    density = model.model_density(TYPICAL, workdir, input_a=0.0, seed=1, vp_rest_az=lifted)[0]
+    assert density < plain - 0.01

@@ -33,7 +33,7 @@ module decimator_top (
 
     modulator model (
         .clk, .rst_n(1'b1), .iin, .dout,
-        .z_ohm, .vp_rest, .vp_low, .vp_high, .pole_hz, .noise_a_rthz,
+        .z_ohm, .vp_rest, .vp_rest_az(vp_rest), .az(1'b0), .vp_low, .vp_high, .pole_hz, .noise_a_rthz,
         .rin_cint_s, .rdac_cint_s, .vp_null, .integrator_gain, .vi_low, .vi_high,
         .comparator_offset_v, .vd_low, .vd_high,
         .vcm, .clock_hz, .seed

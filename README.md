@@ -7,7 +7,9 @@ turns the current into a voltage, a first-order continuous-time delta-sigma loop
 into a 1 MHz bitstream, and a sinc2 decimator by 256 turns the bitstream into words. Every block
 from the input pin to the bitstream is transistor-level analog on sg13_lv MOS, rhigh and cap_cmim,
 with a retiming flip-flop from sg13g2_stdcell. The decimator is synthesised SystemVerilog, placed
-and routed by the kit's stock OpenROAD flow.
+and routed by the kit's stock OpenROAD flow. With the az pin high the preamp is auto-zeroed: a
+nulling amplifier trims A1 through an auxiliary input pair, in a 64-cycle frame that a sequencer
+beside the decimator times, and the input offset falls from hundreds of pA to a few pA.
 
 The datasheet is [doc/datasheet.rst](doc/datasheet.rst).
 
@@ -31,9 +33,10 @@ layout/drawing.py, and plotted by layout/plot_layout.py:
 | comparator | pair, latch and reset devices mirror images about one axis, inp and inn routed alike | signoff/comparator.toml: decision right at +1 mV and -1 mV |
 | dac | the four switches side by side on one short vd | signoff/dac.toml: on-resistance against Rdac |
 | bias | m1 amid the eight m2 units, the resistor as equal unit strips, with dummies | signoff/bias.toml: start-up on ramps of 1 us and 1 ms |
+| nulling | the four 4 pF stores as one 2 x 2 array with each differential pair on a diagonal, the nulling amplifier's pairs ABBA with dummies, each store switch and its twin alike | signoff/nulling.toml: net switch charge into sense per az period |
 
 Each configuration checks its block with the kit's KLayout DRC and Magic/netgen LVS and judges its
-row on the extracted netlist at every corner. signoff/cosmo_faraday.toml simulates all five
+row on the extracted netlist at every corner. signoff/cosmo_faraday.toml simulates all six
 extracted netlists, with their parallel fingers joined by layout/merge_fingers.py
 (`make extract`), in every bench, the channel transients included.
 
@@ -42,6 +45,7 @@ extracted netlists, with their parallel fingers joined by layout/merge_fingers.p
 ![Comparator layout](doc/plots/comparator_layout.png)
 ![DAC layout](doc/plots/dac_layout.png)
 ![Bias layout](doc/plots/bias_layout.png)
+![Nulling amplifier layout](doc/plots/nulling_layout.png)
 
 ## Results
 
@@ -127,6 +131,8 @@ slow and 352.5 us at fast. They were not rerun on the drawn back end.
 | rst_n | in | 0 to vdd | reset of the retiming flip-flop and the decimator, active low, asserted asynchronously and released from a register clocked on the rising edge of clk (the decimator has no reset synchroniser) |
 | vcm | in | 0.45 V | common-mode reference |
 | vdac_lo, vdac_hi | in | 0.15 V, 0.75 V | DAC levels |
+| az | in | 0 or vdd | 0 keeps the preamp as signed off, vdd auto-zeroes it; the logic takes it through a two-flop synchroniser |
+| phase_z, phase_n | out of the logic, in to the analog | 0 to vdd | auto-zero phases, 31 clk cycles each in a 64-cycle frame with one cycle between, changing on falling clk edges; both low with az = 0 or in reset |
 | dout | out | 0 to vdd | bitstream, 1 selects vdac_hi; positive input current gives more ones |
 | data[16:0] | out | 0 to vdd | decimated word, unsigned, 65,536 at all ones; the first word after reset reads half |
 | valid | out | 0 to vdd | high for one clk cycle every 256, with a new word on data |
@@ -178,10 +184,10 @@ and on any verdict but SIGNOFF PASS or SIGNOFF OPEN, and prints its own duration
 | Folder | Contents |
 |---|---|
 | circuits | one SPICE subcircuit per block, and channel.spice that joins them |
-| rtl | the sinc2 decimator |
+| rtl | the digital top (frontend_logic): the sinc2 decimator and the auto-zero sequencer |
 | model | the real-number SystemVerilog model of the channel and its Icarus testbench |
 | layout | one gdstk script per analog block on the shared primitives of drawing.py, the layout plot script, and the script that joins the fingers of the extracted netlists |
-| flow | the OpenROAD flow script of the decimator, its configuration, constraints and sign-off timing script |
+| flow | the OpenROAD flow script of the digital top, its configuration, constraints and sign-off timing script |
 | benches | ngspice decks, one per bench of the sign-off configuration |
 | scripts | the modulator, sndr and decimator command benches, the model's block-deck runner, measurement code used by the benches, the flow's report reader, the datasheet generators and the run helper |
 | signoff | the configurations (channel and each drawn block), the locked limits and the pending list |
