@@ -215,6 +215,12 @@ servo keeping vi in range. The noise row is an estimate: A1 and the rest from a 
 nulling amplifier detached, plus the nulling amplifier's white density folded by the sampling of
 both phases and its flicker weighted by (2 sin(pi f T))^2 with T the az period.
 
+A channel transient at typical (``make channel-az`` on commit 49fb37c, the six extracted blocks,
+the sequencer's RTL in ngspice) converts zero input to +1.32 pA with az = vdd and to +2.90 pA with
+az = 0, read over 256 cycles after 451 us. The typical corner carries no mismatch, so both are
+small; the offset rows above hold the mismatch. The whole channel then draws 24.36 uA in either
+mode.
+
 Decimator
 ---------
 

@@ -147,6 +147,16 @@ reads period estimates of -3.53, -2.72, -2.35 and -2.17 pA over periods five to 
 on the -2.0 pA read from a start at the null. A first run with A1's store alone 50 mV off brought
 A1's correction from 50 mV to -0.19 mV by the end of the first phase N, against 0.040 mV at the end.
 
+Channel record. ``make channel-az`` on commit 49fb37c (2026-12-23, typical, the six extracted
+blocks, 708 us each, the last 256 cycles from 451 us read, the window corrected by vi) converted
+zero input to +1.32 pA with az = 1 (density 0.500125, the sequencer's RTL in ngspice by d_cosim,
+the phases through sg13g2_buf_1) and +2.90 pA with az = 0 (density 0.500273), at 24.36 uA of supply
+current either way, since the nulling amplifier stays biased with az = 0. The typical corner has no
+mismatch, so A1's offset is small there and both readings are near zero; the benefit of the null is
+in the 40-sample rows (offset against offset_az). vp carries the az pedestal, about -0.2 mV from the
+start of phase N to its middle, repeating every 64 us. The run with az = 1 took 24 minutes, the one
+with az = 0 about 80 minutes beside a clean-clone CI.
+
 Failures met:
 
 - **A1's gate current.** A1's 40u/4u input pair drew 45 pA at 27 C and 63 pA at 105 C from sense
@@ -219,6 +229,20 @@ Failures met:
 - **Two wells in one row.** The preamp's input and auxiliary pairs share one row and its tracks in
   two n-wells 2.44 um apart (1.8 um needed between wells of different nets). The second well's tap
   sits one track pitch higher, because its track ran into the first tap on its way to the bus.
+- **Operating point of the model's preamp deck at slow.** In the clean-clone CI of commit 49fb37c
+  the model's block deck benches/model_preamp.sp found no AC operating point at slow on the 3 nA
+  range (gmin stepping, source stepping and the transient fallback failed, with singular-matrix
+  warnings in the integrator's strips), so the five modulator runs there stopped before their
+  transient. The same deck passed on the 30 nA range and at the other corners, and before the
+  nulling cell was in place. A rerun of the block decks with that run's header and netlist failed
+  the same way after 7.5 minutes. Not fixed: the likely cause is An's output, which floats at a
+  high-gain node while az = 0, and a park switch to vcm in schematic and layout is the planned fix
+  (signoff/pending).
+- **Cost of the parked cell.** In the same CI the channel transients took the same time points as
+  before (301,725 at typical, 3 nA, -0.3 of full scale, against 301,731) but about 30 minutes each
+  against 16.6, and the CI 5,677 s. Every channel bench now carries the nulling cell's 55 MOS
+  devices and A1's auxiliary pair, about 60% more MOS evaluations at every point, though the cell
+  is static with az = 0 (signoff/pending, ci_duration_auto_zero).
 - **AC sources in one deck.** The noise_az deck first ran every AC source at once. The channel's
   1 A input swung its vp by 1e8 V and moved vcm through its 100 Ohm source, which put 11,000 on the
   referral copy's output. Each source now has no AC level in the netlist and is turned on alone,
@@ -586,6 +610,13 @@ Gaussian sample per clock carries the preamp's input noise, sized from its .nois
 10 Hz to 1 kHz. The modulator and sndr benches measure every parameter with three short decks
 (benches/model_*.sp) at their corner, in about a minute, and the model itself takes seconds.
 
+- **Auto-zero rest level.** With az = 1 the model's preamp rests at vp_null + Z I_az, where I_az
+  is the offset that the offset_az deck reads at the model's corner (scripts/model_az_bench.py,
+  ``make model-az``). At typical (commit 49fb37c) I_az read -2.01 pA, which lifts the rest level
+  from 0.52433 V to 0.52452 V, and the model converts zero input to +7.83 pA with az = 0 and
+  +5.85 pA with az = 1, 3.8 pA from -I_az. The offset deck balances the integrator with the DAC
+  input on vcm and no comparator, while the model converts through its comparator and DAC, so the
+  two need not agree; the cause of the 3.8 pA was not traced.
 - **Agreement.** In the CI of commit 8e8a363 the model's density lay 0.004% to 0.13% of full scale
   from the transistors' at the ten typical points, and within 0.07% at slow and 0.20% at fast,
   where the figure is printed but not judged.

@@ -254,8 +254,10 @@ is listed in signoff/pending.
      - high
      - No channel transient is added to CI. The channel with az = 1 (sequencer RTL in ngspice by
        d_cosim) and with az = 0 runs outside CI (``make channel-az``, 708 us each), and the design
-       notes record its converted zero, the density at zero input against mid-scale. The drawn back
-       end added five block configurations that run side by side before the channel's.
+       notes record its converted zero, the density at zero input against mid-scale (+1.32 pA with
+       az = 1, +2.90 pA with az = 0 at typical). The clean-clone CI of commit 49fb37c still took
+       5,677 s, because the parked nulling cell in every channel bench raised the cost of each time
+       point; that is listed as unmet (signoff/pending, ci_duration_auto_zero).
      - make channel-az record in the design notes; .ci/run duration line
    * - P4
      - A reading of offset_az at one instant misses the hold-phase pedestal and A2's share.

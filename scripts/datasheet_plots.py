@@ -272,7 +272,7 @@ def layout(raw, out, name, title, source):
 
 
 BLOCK_TITLES = {"preamp": "Preamp core", "integrator": "Integrator", "comparator": "Comparator", "dac": "DAC",
-                "bias": "Bias"}
+                "bias": "Bias", "nulling": "Nulling amplifier"}
 
 
 def block_layouts(pairs):
@@ -308,7 +308,8 @@ def main(argv=None):
         for block, picture in block_layouts(arguments.block_layout):
             layout(picture, arguments.out, f"{block}_layout.png", f"{BLOCK_TITLES.get(block, block)}, drawn by layout/{block}.py",
                    f"layout/plot_layout.py's picture of the {block} GDS")
-        layout(arguments.decimator_layout, arguments.out, "decimator_layout.png", "Sinc2 decimator, routed by the stock OpenROAD flow",
+        layout(arguments.decimator_layout, arguments.out, "decimator_layout.png",
+               "Digital top (decimator and sequencer), routed by the stock OpenROAD flow",
                "layout/plot_layout.py's picture of the flow's final GDS")
     except (PlotError, measure.MeasureError, spectrum.SpectrumError) as error:
         print(f"datasheet_plots.py: {error}", file=sys.stderr)

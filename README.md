@@ -49,70 +49,68 @@ extracted netlists, with their parallel fingers joined by layout/merge_fingers.p
 
 ## Results
 
-The figures below come from one `.ci/run` in a clean clone of commit 374ece7 on 2026-12-23, with an
-empty HOME and the machine otherwise idle. It passed, all six configurations ended in SIGNOFF PASS,
-and it printed a duration of 3,622 s, under the 70 minutes that the project holds an idle clean
-clone to. The five block configurations took about 3 minutes side by side. Its channel transients
-took 247,373 to 312,555 time points, each modulator run took about 16 to 18 minutes with its block
-decks and model, and all 24 transients ran to their end with no solver failure and no stray
-flip-flop transition. The first clean-clone run with the drawn back end
-(commit 260c384, on 2026-12-22, with scratch runs on one to three cores beside it for most of its
-second half) passed too but took 4,956 s, and its comparator's wiring added 20% to 30% to each
-transient's time points. The comparator of commit 374ece7 is sized for that
-wiring (doc/attempts/drawn_back_end_ci_cost.rst). The cost of a channel transient itself stays
-listed as unmet (signoff/pending, channel_transient_cost).
+The latest clean-clone `.ci/run`, of commit 49fb37c on 2026-12-23 with an empty HOME, took 5,677 s
+and failed: signoff/cosmo_faraday.toml ended in SIGNOFF FAIL because the five modulator runs at
+slow on the 3 nA range stopped in the model's preamp deck, which found no AC operating point with
+the parked nulling amplifier in place. Every other row was met, the six block configurations ended
+in SIGNOFF PASS, and all five planted faults were caught. The failing rows and the CI duration, over
+the 80 minutes asked, are listed in signoff/pending with their causes. A single-core channel run
+shared the machine for the CI's first 30 minutes. The channel transients took the same time points
+as before but about 30 minutes each against 16 to 18, because every channel bench now carries the
+parked nulling cell.
 
-Every transistor figure is simulated on the extracted netlists of all five analog blocks (fingers
+Every transistor figure is simulated on the extracted netlists of all six analog blocks (fingers
 joined), except the integrator amplifier's matching, a run of A2 alone on its schematic. The noise
-figure is a `.noise` estimate of the preamp at its rest point. The SNDR figures come from the model,
-with its parameters measured by block decks at the same corner and its noise sized from a `.noise`
-estimate. The datasheet's table holds the minimum, typical and maximum of each figure from the same
-run. After that run the offset bench's fine sweep was moved to start 200 pA below the coarse
-crossing (design notes, integrator). A third clean-clone `.ci/run`, of commit d63d738 with that deck
-(the rest of its changes are documents, plots and the crossing table's wording), passed on the same
-day on an idle machine in 3,552 s, with every configuration in SIGNOFF PASS, the same figures but the
-offset, which read -242.7 pA against the -242.0 pA below, and no operating point needing ngspice's
-transient fallback.
+figures are estimates (`.noise`, and for noise_az the nulling amplifier's folded density added).
+The SNDR figures come from the model. The figures below are from that run where it gave them; the
+rows marked with an asterisk come from the clean-clone CI of commit d63d738 (before the auto-zero
+mode), because the new run gave no value at slow on the 3 nA range.
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
 | Transimpedance against nominal, each range | -40% to +40% | -39.91% | fast, 3 nA range | extracted preamp |
-| -3 dB bandwidth with the 10 pF source | at least 1 kHz | 1289 Hz | slow, 3 nA range | extracted preamp |
-| Preamp loop phase margin | at least 55 deg | 77.4 deg | fast, 30 nA range | extracted preamp |
+| -3 dB bandwidth with the 10 pF source | at least 1 kHz | 1288 Hz | slow, 3 nA range | extracted preamp |
+| Preamp loop phase margin | at least 55 deg | 75.9 deg | fast, 30 nA range | extracted preamp |
 | DC end-point nonlinearity, 11 inputs | at most 0.5% | 0.0038% | fast, 30 nA range | extracted preamp |
-| Input-referred offset, 3 sigma of 40 samples | at most 750 pA | -242.0 pA | 1.08 V, 105 C | extracted preamp and integrator |
+| Input-referred offset, mean and 3 sigma of 40 samples, az = 0 | at most 750 pA | +542.1 pA | 1.08 V, 105 C | extracted blocks |
+| Input-referred offset with az = 1, mean and 3 sigma of 40 samples (project row) | at most 100 pA | -54.5 pA | 1.08 V, 105 C | extracted blocks |
 | Integrator amplifier offset, sigma of 40 samples (project row) | at most 0.4 mV | 0.308 mV | typical | A2 alone, schematic |
-| Input-referred noise, 10 Hz to 1 kHz (.noise estimate) | at most 10 pA (6 pA stretch) | 2.27 pA | typical | extracted preamp and integrator |
-| Supply current of the converting channel | at most 100 uA | 21.5 uA | typical, 1.2 V | channel, extracted blocks |
+| Input-referred noise, 10 Hz to 1 kHz (.noise estimate) | at most 10 pA (6 pA stretch) | 3.35 pA | typical | extracted preamp and integrator |
+| Input-referred noise with az = 1 (estimate, project row) | at most 10 pA | 6.55 pA | typical | extracted blocks, An's schematic |
+| Supply current of the converting channel | at most 100 uA | 24.2 uA | typical, 1.2 V | channel, extracted blocks |
+| Supply current with az = 1, bias, preamp, nulling and integrator (project row) | at most 100 uA | 24.2 uA | typical, 1.2 V | extracted blocks |
+| Switch charge into sense per az period (project row) | -0.3 to +0.3 fC | -0.046 fC | typical | extracted blocks |
 | Integrator loop phase margin | at least 55 deg | 72.8 deg (71.3 deg alone) | fast | extracted integrator |
 | Reference start-up, ramps of 1 us and 1 ms | at most 100 us | 0.77 us (0.78 us alone) | slow, 1 us ramp | extracted bias |
 | Comparator decision at +1 mV and -1 mV (project row) | right | right | every corner | extracted comparator |
 | DAC on-resistance against Rdac (project row) | at most 0.1% | 0.041% | fast | extracted DAC |
-| SNDR in 1 kHz, -1 dBFS 200 Hz sine, 3 nA range | at least 42 dB | 55.6 dB | slow, 105 C | model |
-| SNDR, stretch | at least 50 dB | 56.3 dB | typical | model |
+| SNDR in 1 kHz, -1 dBFS 200 Hz sine, 3 nA range | at least 42 dB | 53.3 dB | slow, 105 C | model |
+| SNDR, stretch | at least 50 dB | 54.0 dB | typical | model |
 | Decimator bench, failed checks | 0 | 0 | typical | model and RTL in Icarus |
 | Decimator outputs unknown after reset | 0 | 0 | typical | RTL in Icarus |
-| Decimator setup slack, slow and fast, 5% derate | at least 0 | 489.8 ns | slow | routed decimator |
-| Decimator hold slack, slow and fast, 5% derate | at least 0 | 0.122 ns | fast | routed decimator |
-| Decimator routing violations | 0 | 0 | | routed decimator |
-| Decimator core area, stretch (reported) | none | 19,008 um2 | | routed decimator |
+| Auto-zero sequencer bench, failed checks (project row) | 0 | 0 | typical | RTL in Icarus |
+| Digital top setup slack, slow and fast, 5% derate | at least 0 | 298.3 ns | slow | routed digital top |
+| Digital top hold slack, slow and fast, 5% derate | at least 0 | 0.094 ns | fast | routed digital top |
+| Digital top routing violations | 0 | 0 | | routed digital top |
+| Digital top core area, stretch (reported) | none | 19,008 um2 | | routed digital top |
 | Ones density against vp, 256 cycles, typical | at most 1.5% | 0.13% | 30 nA range, -0.6 of full scale | channel, extracted blocks |
-| Ones density against vp, 256 cycles, every corner | at most 3% | 0.28% | fast, 3 nA range, +0.6 of full scale | channel, extracted blocks |
-| Model density against the transistors', typical | at most 2% | 0.15% | 3 nA range, +0.6 of full scale | model and channel, same window |
-| Ones density at full scale, slow | at most 3% | 0.080% | 3 nA range, -1 of full scale | channel, extracted blocks |
-| Stray flip-flop transitions, every channel transient | 0 | 0 | all 24 runs | channel, extracted blocks |
-| Preamp power-up to 1% of full scale (reported) | none | 827 us | slow, 3 nA range | extracted preamp |
-| Preamp overload recovery to 1% of full scale (reported) | none | 702 us | slow, 3 nA range, -4 times full scale | extracted preamp |
+| Ones density against vp, 256 cycles, every corner | at most 3% | no value at slow, 3 nA range (0.28% * in the last passing CI) | slow, 3 nA range | channel, extracted blocks |
+| Model density against the transistors', typical | at most 2% | 0.19% | 3 nA range, +0.6 of full scale | model and channel, same window |
+| Ones density at full scale, slow | at most 3% | no value (0.080% * in the last passing CI) | 3 nA range | channel, extracted blocks |
+| Stray flip-flop transitions, every channel transient | 0 | 0 | the 19 runs that ran | channel, extracted blocks |
+| Preamp power-up to 1% of full scale (reported) | none | 819 us | slow, 3 nA range | extracted preamp |
+| Preamp overload recovery to 1% of full scale (reported) | none | 699 us | slow, 3 nA range, -4 times full scale | extracted preamp |
 
 A figure marked "alone" comes from the block's own configuration. The drawn blocks measure
-66,287 um2 (preamp), 26,272 um2 (integrator), 6,109 um2 (bias), 1,022 um2 (comparator) and
-144 um2 (DAC).
+66,654 um2 (preamp), 29,368 um2 (nulling amplifier), 26,272 um2 (integrator), 6,109 um2 (bias),
+1,022 um2 (comparator) and 144 um2 (DAC).
 
-The four planted faults were caught in that run: the layout fault (one R3b strip drawn to vcm)
-fails LVS, the start-up device's gate on vdd, drawn and extracted, fails the start-up row
-(235.5 us at slow), Rin drawn as 7 strips instead of 17 in the schematic and the layout brings the
-model's SNDR down to 17.1 dB, and a comb of the decimator that
-holds the sum before the frame's last bit gives 57 failed checks in the decimator bench.
+The six planted faults were caught in that run: one R3b strip drawn to vcm and the nulling
+amplifier's twin store of phase N landed on aux_p each fail LVS, a sequencer with no gap after
+phase N fails its cocotb bench, the start-up device's gate on vdd fails the start-up row, Rin drawn
+as 7 strips instead of 17 fails the SNDR row, and a comb of the decimator that holds the sum before
+the frame's last bit fails the decimator bench (figures of the faulted runs: 235.5 us, 17.1 dB and
+57 failed checks in the clean-clone CI of commit d63d738).
 
 The densities are counted over the 256 bits between two falling clock edges, where the DAC
 switches, and corrected by vi at those edges, so they hold no window residue. The corner crossings
@@ -163,8 +161,8 @@ transistor channel at the typical corner, and prints the ones density, the model
 the same window and the current read back from it. One such run takes about half an hour, because
 the channel transients need tight solver options around the retiming flip-flop
 (doc/design_notes.rst, channel transients).
-`make test` runs the measurement tests, draws and extracts the five analog blocks (`make extract`),
-runs `signoff run` on the five block configurations side by side, one core each, then on
+`make test` runs the measurement tests, draws and extracts the six analog blocks (`make extract`),
+runs `signoff run` on the six block configurations side by side, one core each, then on
 signoff/cosmo_faraday.toml, and prints `signoff/pending`.
 `make bench NAME=transimpedance CORNER=slow` runs one bench at one corner. `make decimator` runs the
 decimator's cocotb bench and reset test, and `make flow` its OpenROAD flow (about 3 minutes).
@@ -175,7 +173,10 @@ requirements-doc.txt). `make crossings` runs each
 block's shortest benches at the corner crossings outside CI and writes doc/corner_crossings.rst, and
 `make behaviour` runs the power-up, range-change and overload decks of the channel at slow and fast
 outside CI, and `make behaviour-run NAME=overload CORNER=fast` one of them in its own folder, so
-that several can run side by side. Both simulate the five extracted blocks. CI runs
+that several can run side by side. Both simulate the six extracted blocks. `make channel-az`
+runs the whole channel at zero input with az = 1, the sequencer's RTL inside ngspice by d_cosim,
+and with az = 0, 708 us each side by side (about 40 minutes), and reads the converted zero of each;
+`make model-az` reads the model's converted zero with az = 0 and az = 1 at typical. CI runs
 `.ci/run`, which builds its own virtual environment, runs `make test`, fails on any test failure
 and on any verdict but SIGNOFF PASS or SIGNOFF OPEN, and prints its own duration.
 
