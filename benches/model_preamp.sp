@@ -36,6 +36,11 @@ xintegrator vdd 0 vbp vp vd vcm vi integrator
 * converting. Without it A2 rails, which moves vp at its own rails by about 1 mV.
 lservo vi xintegrator.vx 1e12
 
+* PARKED NULLING AMPLIFIER
+* With az = 0 the nulling amplifier's output and probe are held by nothing but high-gain devices, and
+* at slow on the 3 nA range the AC operating point failed without these starting values.
+.nodeset v(xnulling.null_out)=0.45 v(xnulling.probe)=0.45
+
 .control
 set wr_singlescale
 set wr_vecnames

@@ -235,9 +235,13 @@ Failures met:
   warnings in the integrator's strips), so the five modulator runs there stopped before their
   transient. The same deck passed on the 30 nA range and at the other corners, and before the
   nulling cell was in place. A rerun of the block decks with that run's header and netlist failed
-  the same way after 7.5 minutes. Not fixed: the likely cause is An's output, which floats at a
-  high-gain node while az = 0, and a park switch to vcm in schematic and layout is the planned fix
-  (signoff/pending).
+  the same way after 7.5 minutes. An's output and probe are held only by high-gain devices while
+  az = 0, so the deck now gives them starting values (.nodeset at vcm). With that deck the block
+  decks of all five points converged in about 83 s each with the CI's headers and netlists, and the
+  typical parameters came out equal to the CI's (z_ohm 96.104 MOhm, vp_rest 0.524332 V, pole
+  2,064.45 Hz). The channel transients at those points and a clean-clone CI have not been rerun on
+  it (signoff/pending). A park switch from An's output to vcm would remove the floating node in
+  every az = 0 bench, and is not drawn.
 - **Cost of the parked cell.** In the same CI the channel transients took the same time points as
   before (301,725 at typical, 3 nA, -0.3 of full scale, against 301,731) but about 30 minutes each
   against 16.6, and the CI 5,677 s. Every channel bench now carries the nulling cell's 55 MOS
