@@ -239,8 +239,10 @@ Failures met:
   az = 0, so the deck now gives them starting values (.nodeset at vcm). With that deck the block
   decks of all five points converged in about 83 s each with the CI's headers and netlists, and the
   typical parameters came out equal to the CI's (z_ohm 96.104 MOhm, vp_rest 0.524332 V, pole
-  2,064.45 Hz). The channel transients at those points and a clean-clone CI have not been rerun on
-  it (signoff/pending). A park switch from An's output to vcm would remove the floating node in
+  2,064.45 Hz). ``signoff sim`` of the modulator bench at those five points (commit 97ce621, six
+  extracted blocks, five runs side by side on an otherwise idle machine, about 22 minutes each) then
+  read density errors of 0.080% (-1 of full scale), 0.0033%, 0.0027%, 0.010% and 0.012% (+1), and no
+  stray transition. No clean-clone CI has run on the fix. A park switch from An's output to vcm would remove the floating node in
   every az = 0 bench, and is not drawn.
 - **Cost of the parked cell.** In the same CI the channel transients took the same time points as
   before (301,725 at typical, 3 nA, -0.3 of full scale, against 301,731) but about 30 minutes each

@@ -54,7 +54,9 @@ and failed: signoff/cosmo_faraday.toml ended in SIGNOFF FAIL because the five mo
 slow on the 3 nA range stopped in the model's preamp deck, which found no AC operating point with
 the parked nulling amplifier in place. Every other row was met, the six block configurations ended
 in SIGNOFF PASS, and all five planted faults were caught. The failing rows and the CI duration, over
-the 80 minutes asked, are listed in signoff/pending with their causes. A single-core channel run
+the 80 minutes asked, are in signoff/pending and the design notes. Starting values for the parked
+amplifier in that deck (commit 97ce621) let all five runs convert in `signoff sim` (density errors
+0.0027% to 0.080% of full scale, no stray transition); no clean-clone CI has run on it. A single-core channel run
 shared the machine for the CI's first 30 minutes. The channel transients took the same time points
 as before but about 30 minutes each against 16 to 18, because every channel bench now carries the
 parked nulling cell.
