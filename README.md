@@ -49,24 +49,25 @@ extracted netlists, with their parallel fingers joined by layout/merge_fingers.p
 
 ## Results
 
-The latest clean-clone `.ci/run`, of commit 49fb37c on 2026-12-23 with an empty HOME, took 5,677 s
-and failed: signoff/cosmo_faraday.toml ended in SIGNOFF FAIL because the five modulator runs at
-slow on the 3 nA range stopped in the model's preamp deck, which found no AC operating point with
-the parked nulling amplifier in place. Every other row was met, the six block configurations ended
-in SIGNOFF PASS, and all five planted faults were caught. The failing rows and the CI duration, over
-the 80 minutes asked, are in signoff/pending and the design notes. Starting values for the parked
-amplifier in that deck (commit 97ce621) let all five runs convert in `signoff sim` (density errors
-0.0027% to 0.080% of full scale, no stray transition); no clean-clone CI has run on it. A single-core channel run
-shared the machine for the CI's first 30 minutes. The channel transients took the same time points
-as before but about 30 minutes each against 16 to 18, because every channel bench now carries the
-parked nulling cell.
+The latest clean-clone `.ci/run`, of commit cb3a1df on 2026-12-23 with an empty HOME on an otherwise
+idle machine, passed in 7,057 s. All seven configurations ended in SIGNOFF PASS and every planted
+fault was caught. The duration is over the 80 minutes asked and the 70 held, and 2.4 minutes under
+the 120-minute hard limit (signoff/pending, ci_duration_auto_zero). The channel transients ran 30
+minutes or more each against 16 to 18, because every channel bench now carries the parked nulling
+cell. In the CI of commit 49fb37c they took the same time points as before the auto-zero mode. The
+circuits are those of commit 49fb37c, whose clean-clone CI took 5,677 s and ended in SIGNOFF FAIL,
+because the five modulator runs at slow on the 3 nA range found no AC operating point in the model's
+preamp deck. Starting values for the parked amplifier in that deck (commit 97ce621) let them
+convert, and in the CI of commit cb3a1df they ran in full. That run gave 0.080% at full scale at
+slow, and 0.343% as the worst density error over every corner (fast, 30 nA range, +0.6 of full
+scale), on the channel with its extracted blocks.
 
 Every transistor figure is simulated on the extracted netlists of all six analog blocks (fingers
 joined), except the integrator amplifier's matching, a run of A2 alone on its schematic. The noise
-figures are estimates (`.noise`, and for noise_az the nulling amplifier's folded density added).
-The SNDR figures come from the model. The figures below are from that run where it gave them; the
-rows marked with an asterisk come from the clean-clone CI of commit d63d738 (before the auto-zero
-mode), because the new run gave no value at slow on the 3 nA range.
+figures are estimates (`.noise`, and for noise_az the nulling amplifier's folded density added). The
+SNDR figures come from the model. The figures below are from the clean-clone CI of commit 49fb37c
+where it gave them. The rows marked with an asterisk come from the clean-clone CI of commit d63d738
+(before the auto-zero mode), because that run gave no value at slow on the 3 nA range.
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
